@@ -3,15 +3,17 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS_SP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BUILD    := build
+export PDK_ROOT PDK
+export TMPDIR ?= /tmp
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
+SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
-export PDK_ROOT PDK
-
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists seq cosim levels test march trim clean
+all: netlists seq cosim levels
 
 netlists: $(NETLISTS)
 
@@ -21,6 +23,30 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no live .subckt"; rm -f $@; exit 1; }
+
+# sequencer on kit standard cells, as transistors
+seq: $(BUILD)/seq/seq.sp
+$(BUILD)/seq/seq.sp: rtl/seq.sv scripts/synth_seq.tcl scripts/seq_spice.tcl
+	yosys -q -l $(BUILD)/seq.log -c scripts/synth_seq.tcl
+	tclsh scripts/seq_spice.tcl $(BUILD)/seq/seq_mapped.json $(CELLS_SP) $@ $(SEQ_PORTS)
+
+# sequencer and tester for d_cosim
+cosim: $(BUILD)/cosim/checker.vvp $(BUILD)/cosim/march.vvp
+CHECKER_SRC := benches/macro_checker_top.sv benches/macro_tester.sv rtl/seq.sv
+$(BUILD)/cosim/checker.vvp: $(CHECKER_SRC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -P macro_checker_top.ALGORITHM=0 $(CHECKER_SRC)
+$(BUILD)/cosim/march.vvp: $(CHECKER_SRC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -P macro_checker_top.ALGORITHM=1 $(CHECKER_SRC)
+
+# generated levels, compared with the committed ones by signoff
+levels:
+	tclsh scripts/gen_levels.tcl $(BUILD)/levels
+
+# project tests: tester, trim-code writer, sequencer netlister
+test: all
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf $(BUILD)

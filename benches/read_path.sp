@@ -1,0 +1,109 @@
+read path: access time and bit-line split, whole macro with the sequencer as transistors
+.include $ROOT/spice/clinch_array.sp
+.include $ROOT/spice/clinch_core.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/st8t_cell.sp
+.include $ROOT/build/seq/seq.sp
+.include $ROOT/trim/codes.sp
+.param trim_use = {trim_code}
+
+* supply and pins
+* Write W0 = 0000 at 5 ns and W15 = FFFF at 15 ns, read W15 at 25 ns (primes every Q),
+* read W0 at 35 ns, read W15 at 45 ns. Pins change at the clock's falling edge.
+VDD vdd 0 {vdd}
+VCLK clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+VRST rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
+VEN en_src 0 pwl(0 {vdd} 50n {vdd} 50.05n 0)
+VWE we_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+VA0 a0_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
+VA1 a1_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
+VA2 a2_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
+VA3 a3_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
+VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
+.include $ROOT/benches/macro_pins.sp
+
+.option method=gear reltol=1e-4
+.csparam vsup = {vdd}
+.control
+save clk xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let index = 0
+while index < 16
+  set i = "$&index"
+  save xdut.xcore.xarray.xcol$i.bl xdut.xcore.xarray.xcol$i.blb xdut.xcore.wl$i
+  let index = index + 1
+end
+tran 10p 52n
+let half = vsup / 2
+
+* access: clock pin to the last Q of the read of W0 (falls) and of W15 (rises)
+let t_access = 0
+let bit = 0
+while bit < 16
+  set b = "$&bit"
+  unlet t_fall t_rise
+  meas tran t_fall trig v(clk) val=$&half td=34n rise=1 targ v(q$b) val=$&half td=34n fall=1
+  meas tran t_rise trig v(clk) val=$&half td=44n rise=1 targ v(q$b) val=$&half td=44n rise=1
+  if t_fall > t_access
+    let t_access = t_fall
+  end
+  if t_rise > t_access
+    let t_access = t_rise
+  end
+  let bit = bit + 1
+end
+
+* split at sense enable, signed toward the stored value
+meas tran t_sae0 when v(xdut.xcore.sae)=$&half rise=1 td=34n
+meas tran t_sae15 when v(xdut.xcore.sae)=$&half rise=1 td=44n
+meas tran t_clk_sae trig v(clk) val=$&half td=34n rise=1 targ v(xdut.xcore.sae) val=$&half td=34n rise=1
+let split = 10
+let column = 0
+while column < 16
+  set c = "$&column"
+  unlet bl0 blb0 bl15 blb15
+  meas tran bl0 find v(xdut.xcore.xarray.xcol$c.bl) at=$&t_sae0
+  meas tran blb0 find v(xdut.xcore.xarray.xcol$c.blb) at=$&t_sae0
+  meas tran bl15 find v(xdut.xcore.xarray.xcol$c.bl) at=$&t_sae15
+  meas tran blb15 find v(xdut.xcore.xarray.xcol$c.blb) at=$&t_sae15
+  if blb0 - bl0 < split
+    let split = blb0 - bl0
+  end
+  if bl15 - blb15 < split
+    let split = bl15 - blb15
+  end
+  let column = column + 1
+end
+
+* word lines that are not addressed
+let glitch = 0
+let row = 1
+while row < 15
+  set r = "$&row"
+  unlet peak
+  meas tran peak max v(xdut.xcore.wl$r)
+  if peak > glitch
+    let glitch = peak
+  end
+  let row = row + 1
+end
+meas tran peak0 max v(xdut.xcore.wl0) from=12n to=32n
+meas tran peak0b max v(xdut.xcore.wl0) from=42n to=52n
+meas tran peak15 max v(xdut.xcore.wl15) from=0 to=12n
+meas tran peak15b max v(xdut.xcore.wl15) from=32n to=42n
+foreach edge peak0 peak0b peak15 peak15b
+  if $edge > glitch
+    let glitch = $edge
+  end
+end
+
+let t_access_ns = t_access * 1e9
+let split_mv = split * 1e3
+let wl_glitch_mv = glitch * 1e3
+let t_sense_ns = (t_sae0 - 35n) * 1e9
+echo "t_access_ns = $&t_access_ns"
+echo "split_mv = $&split_mv"
+echo "wl_glitch_mv = $&wl_glitch_mv"
+echo "t_sae_ns = $&t_sense_ns"
+.endc
+.end

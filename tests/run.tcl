@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# Project tests
+# Usage: tclsh tests/run.tcl (from the project's root, after make all)
+
+set passed 0
+set failed 0
+set misses {}
+set scratch [file join [pwd] build tests]
+file mkdir $scratch
+
+proc check {name script} {
+    global passed failed
+    puts -nonewline "test $name ... "
+    flush stdout
+    if {[catch {uplevel 1 $script} message]} {
+        puts "FAIL: $message"
+        incr failed
+    } else {
+        puts "ok"
+        incr passed
+    }
+}
+
+proc expect_equal {got want {what value}} {
+    if {$got ne $want} { error "$what is '$got', expected '$want'" }
+}
+
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} { error "no error, expected one matching '$pattern'" }
+    if {![string match -nocase *$pattern* $message]} { error "error '$message' does not match '$pattern'" }
+}
+
+# run a Verilog bench and return its "name = value" lines as a dict
+proc run_verilog {top parameters sources} {
+    global scratch
+    set image [file join $scratch $top.vvp]
+    set options {}
+    foreach {name value} $parameters { lappend options -P $top.$name=$value }
+    exec iverilog -g2012 -o $image {*}$options {*}$sources
+    set figures [dict create]
+    foreach line [split [exec vvp -n $image] \n] {
+        if {[regexp {^(\w+) = (-?\d+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+
+# evaluate a trim_code expression of codes.sp for one process_index
+proc trim_code_for {sp_path index} {
+    set handle [open $sp_path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\.param trim_code = \{([^\}]*)\}} $text -> expression]} {
+        error "no trim_code in $sp_path"
+    }
+    set process_index $index
+    return [expr [string map {process_index $process_index} $expression]]
+}
+
+proc write_csv {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+set tester_sources {tests/cases/tester_memory.sv benches/macro_checker_top.sv benches/macro_tester.sv rtl/seq.sv}
+
+# pattern tester on an ideal memory
+check tester_checkerboard_full_marks {
+    set figures [run_verilog tester_memory {ALGORITHM 0 ALIAS_A2 0} $tester_sources]
+    expect_equal [dict get $figures bits_read] 512 bits_read
+    expect_equal [dict get $figures bits_correct] 512 bits_correct
+}
+check tester_checkerboard_sees_a2_alias {
+    set figures [run_verilog tester_memory {ALGORITHM 0 ALIAS_A2 1} $tester_sources]
+    expect_equal [dict get $figures bits_correct] 384 bits_correct
+}
+check tester_march_full_marks {
+    set figures [run_verilog tester_memory {ALGORITHM 1 ALIAS_A2 0} $tester_sources]
+    expect_equal [dict get $figures bits_read] 1280 bits_read
+    expect_equal [dict get $figures bits_correct] 1280 bits_correct
+}
+check tester_march_sees_a2_alias {
+    set figures [run_verilog tester_memory {ALGORITHM 1 ALIAS_A2 1} $tester_sources]
+    if {[dict get $figures bits_correct] >= 1280} { error "alias not seen" }
+}
+
+# trim codes to SPICE
+set header process_index,corner,code,source
+check write_codes_each_index {
+    set csv [file join $scratch codes_up.csv]
+    set sp [file join $scratch codes_up.sp]
+    write_csv $csv [list $header 0,tt,1,a 1,ss,2,a 2,ff,3,a 3,sf,4,a 4,fs,5,a]
+    exec tclsh scripts/write_codes.tcl $csv $sp
+    foreach index {0 1 2 3 4} { expect_equal [trim_code_for $sp $index] [expr {$index + 1}] "code $index" }
+}
+check write_codes_reversed_order {
+    set csv [file join $scratch codes_down.csv]
+    set sp [file join $scratch codes_down.sp]
+    write_csv $csv [list $header 4,fs,1,a 3,sf,2,a 2,ff,3,a 1,ss,6,a 0,tt,7,a]
+    exec tclsh scripts/write_codes.tcl $csv $sp
+    foreach {index code} {0 7 1 6 2 3 3 2 4 1} { expect_equal [trim_code_for $sp $index] $code "code $index" }
+}
+check write_codes_refuses_garbled_line {
+    set csv [file join $scratch codes_bad.csv]
+    write_csv $csv [list $header 0,tt,4,a "1;ss;4" 2,ff,4,a 3,sf,4,a 4,fs,4,a]
+    expect_error {exec tclsh scripts/write_codes.tcl $csv [file join $scratch bad.sp]} "cannot read"
+}
+check write_codes_refuses_missing_corner {
+    set csv [file join $scratch codes_short.csv]
+    write_csv $csv [list $header 0,tt,4,a 1,ss,4,a 2,ff,4,a 3,sf,4,a]
+    expect_error {exec tclsh scripts/write_codes.tcl $csv [file join $scratch short.sp]} "no code for process_index 4"
+}
+check write_codes_refuses_code_out_of_range {
+    set csv [file join $scratch codes_range.csv]
+    write_csv $csv [list $header 0,tt,8,a 1,ss,4,a 2,ff,4,a 3,sf,4,a 4,fs,4,a]
+    expect_error {exec tclsh scripts/write_codes.tcl $csv [file join $scratch range.sp]} "bad index or code"
+}
+check write_codes_refuses_other_header {
+    set csv [file join $scratch codes_header.csv]
+    write_csv $csv [list index,corner,code,source 0,tt,4,a 1,ss,4,a 2,ff,4,a 3,sf,4,a 4,fs,4,a]
+    expect_error {exec tclsh scripts/write_codes.tcl $csv [file join $scratch header.sp]} "unexpected header"
+}
+check committed_codes_match_csv {
+    set sp [file join $scratch codes_now.sp]
+    exec tclsh scripts/write_codes.tcl trim/codes.csv $sp
+    set handle [open $sp]; set built [read $handle]; close $handle
+    set handle [open trim/codes.sp]; set committed [read $handle]; close $handle
+    expect_equal $committed $built "trim/codes.sp"
+}
+
+# mapped sequencer to SPICE
+set cells_sp $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+set seq_ports {clk rst_n en we a d acc rd wr aq dq}
+check seq_spice_kit_pin_order {
+    set handle [open build/seq/seq.sp]; set text [read $handle]; close $handle
+    if {![regexp -line {^X\d+ (\S+) (\S+) (\S+) (\S+) VDD VSS sg13g2_dfrbpq_1$} $text -> q clock data reset]} {
+        error "no sg13g2_dfrbpq_1 with six pins"
+    }
+    expect_equal $reset RST_N "reset pin"
+    if {![regexp -line {^\.subckt seq CLK RST_N EN WE A0 A1 A2 A3 D0 } $text]} { error "port order" }
+}
+check seq_spice_refuses_unknown_cell {
+    set handle [open build/seq/seq_mapped.json]; set text [read $handle]; close $handle
+    set json [file join $scratch seq_unknown.json]
+    set handle [open $json w]
+    puts $handle [string map {sg13g2_xor2_1 sg13g2_nokit_1} $text]
+    close $handle
+    expect_error {exec tclsh scripts/seq_spice.tcl $json $cells_sp [file join $scratch unknown.sp] {*}$seq_ports} "not in"
+}
+check seq_spice_refuses_wrong_ports {
+    expect_error {exec tclsh scripts/seq_spice.tcl build/seq/seq_mapped.json $cells_sp [file join $scratch ports.sp] clk rst_n en} "differ"
+}
+
+puts ""
+if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
