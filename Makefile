@@ -12,7 +12,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
-.PHONY: all netlists seq cosim levels test march trim clean
+.PHONY: all netlists schematics periph-plots seq cosim levels test march trim clean
 all: netlists seq cosim levels
 
 netlists: $(NETLISTS)
@@ -23,6 +23,16 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no live .subckt"; rm -f $@; exit 1; }
+
+# regular leaves typed out by a script
+schematics:
+	python3 scripts/gen_schematics.py
+
+# datasheet plots of the periphery: decks at tt, ss, ff, then the plot script
+PERIPH_RUNS := $(BUILD)/signoff/periph-plots/spec/periph_timing
+periph-plots: netlists
+	signoff sim signoff/clinch.toml periph_timing --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/periph-plots
+	python3 scripts/plot_periph.py $(PERIPH_RUNS)/tt $(PERIPH_RUNS)/ss $(PERIPH_RUNS)/ff
 
 # sequencer on kit standard cells, as transistors
 seq: $(BUILD)/seq/seq.sp
@@ -40,9 +50,12 @@ $(BUILD)/cosim/march.vvp: $(CHECKER_SRC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -P macro_checker_top.ALGORITHM=1 $(CHECKER_SRC)
 
-# generated levels, compared with the committed ones by signoff
+# generated files, built again for signoff to compare with the committed ones
 levels:
 	tclsh scripts/gen_levels.tcl $(BUILD)/levels
+	python3 scripts/gen_schematics.py $(BUILD)/schematics
+	@mkdir -p $(BUILD)/trim
+	tclsh scripts/write_codes.tcl trim/codes.csv $(BUILD)/trim/codes.sp
 
 # project tests: tester, trim-code writer, sequencer netlister
 test: all

@@ -23,33 +23,37 @@ VA3 a3_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n)
 VD d_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 .include $ROOT/benches/macro_pins.sp
 
-.option method=gear reltol=1e-4
+* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
+* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
+.option method=gear reltol=1e-3 klu rshunt=1e12
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.xcore.dl_in)=0
 .csparam vsup = {vdd}
 .control
 save i(vddm) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set r = "$&row"
     set c = "$&column"
-    save xdut.xcore.xarray.xcol$c.xcell$r.q xdut.xcore.xarray.xcol$c.xcell$r.qb
+    save xdut.xcore.xarray.xcol{$c}.xcell{$r}.q xdut.xcore.xarray.xcol{$c}.xcell{$r}.qb
     let column = column + 1
   end
   let row = row + 1
 end
-tran 50p 220n
+tran 100p 220n
 let last = length(time) - 1
 let margin = 0.05 * vsup
 
 * every output and storage node within 5% of a rail
 let bad = 0
 let bit = 0
-while bit < 16
+while bit lt 16
   set b = "$&bit"
-  let level = q$b[last]
-  if level > margin
-    if level < vsup - margin
+  let level = q{$b}[last]
+  if level gt margin
+    if level lt vsup - margin
       echo "hold_leak: error: q$b at $&level V"
       let bad = bad + 1
     end
@@ -57,15 +61,15 @@ while bit < 16
   let bit = bit + 1
 end
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set r = "$&row"
     set c = "$&column"
     foreach node q qb
-      let level = xdut.xcore.xarray.xcol$c.xcell$r.$node[last]
-      if level > margin
-        if level < vsup - margin
+      let level = xdut.xcore.xarray.xcol{$c}.xcell{$r}.{$node}[last]
+      if level gt margin
+        if level lt vsup - margin
           echo "hold_leak: error: cell $r,$c $node at $&level V"
           let bad = bad + 1
         end
@@ -75,13 +79,13 @@ while row < 16
   end
   let row = row + 1
 end
-if bad > 0
+if bad gt 0
   echo "hold_leak: error: $&bad nodes away from the rails"
   quit 1
 end
 
 * standby current over the last 10 ns
-meas tran i_standby avg i(vddm) from=210n to=220n
+meas tran i_standby avg i(vddm) from=210n to=220n > /dev/null
 let leak_per_bit_na = -i_standby / 256 * 1e9
 echo "leak_per_bit_na = $&leak_per_bit_na"
 .endc

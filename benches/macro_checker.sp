@@ -77,27 +77,33 @@ XDUT acc rd wr aq0 aq1 aq2 aq3
 * output loads: wire and one inverter each
 .include $ROOT/benches/q_loads.sp
 
-.option method=gear reltol=1e-4
+* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
+* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
+* xtrtol keeps the analog truncation tolerance that the d_cosim devices would cut to 1.
+.option method=gear reltol=1e-3 klu rshunt=1e12 xtrtol=7
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.dl_in)=0
 .csparam vsup = {vdd}
 .control
 save clk done bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 br10
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set r = "$&row"
     set c = "$&column"
-    save xdut.xarray.xcol$c.xcell$r.q
+    save xdut.xarray.xcol{$c}.xcell{$r}.q
     let column = column + 1
   end
   let row = row + 1
 end
-tran 20p 656n
+tran 100p 656n
 
 * count what the tester read
 let last = length(time) - 1
 let half = vsup / 2
-if done[last] < half
+let finished = done[last]
+if finished lt half
   echo "macro_checker: error: the tester did not finish"
   quit 1
 end
@@ -105,15 +111,17 @@ let bits_correct = 0
 let bits_read = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  if bc$bit[last] > half
+  let level = bc{$bit}[last]
+  if level gt half
     let bits_correct = bits_correct + weight
   end
-  if br$bit[last] > half
+  let level = br{$bit}[last]
+  if level gt half
     let bits_read = bits_read + weight
   end
   let weight = 2 * weight
 end
-if bits_read <> 512
+if bits_read ne 512
   echo "macro_checker: error: $&bits_read bits read, 512 expected"
   quit 1
 end
@@ -128,17 +136,17 @@ foreach pass 1 2
     let probe = 494n
   end
   let row = 0
-  while row < 16
+  while row lt 16
     let column = 0
-    while column < 16
+    while column lt 16
       let expect = row + column - 2 * floor((row + column) / 2)
       if $pass = 2
         let expect = 1 - expect
       end
       set r = "$&row"
       set c = "$&column"
-      meas tran stored find v(xdut.xarray.xcol$c.xcell$r.q) at=$&probe
-      if (stored > half) = (expect > 0.5)
+      meas tran stored find v(xdut.xarray.xcol{$c}.xcell{$r}.q) at=$&probe > /dev/null
+      if (stored gt half) = (expect gt 0.5)
         let bits_written = bits_written + 1
       end
       let column = column + 1

@@ -23,53 +23,85 @@ VA3 a3_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 .include $ROOT/benches/macro_pins.sp
 
-.option method=gear reltol=1e-4
+* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
+* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
+.option method=gear reltol=1e-3 klu rshunt=1e12
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.xcore.dl_in)=0
 .csparam vsup = {vdd}
 .control
 save clk xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 let index = 0
-while index < 16
+while index lt 16
   set i = "$&index"
-  save xdut.xcore.xarray.xcol$i.bl xdut.xcore.xarray.xcol$i.blb xdut.xcore.wl$i
+  save xdut.xcore.xarray.xcol{$i}.bl xdut.xcore.xarray.xcol{$i}.blb xdut.xcore.wl{$i}
   let index = index + 1
 end
-tran 10p 52n
+tran 100p 52n
 let half = vsup / 2
+let failures = 0
+
+* A failed measure keeps the value it had, so each one starts from -1 and is checked.
+let last = length(time) - 1
+let stop = time[last]
+if stop lt 51.9n
+  echo "read_path: error: the transient stopped early"
+  quit 1
+end
 
 * access: clock pin to the last Q of the read of W0 (falls) and of W15 (rises)
 let t_access = 0
 let bit = 0
-while bit < 16
+while bit lt 16
   set b = "$&bit"
-  unlet t_fall t_rise
-  meas tran t_fall trig v(clk) val=$&half td=34n rise=1 targ v(q$b) val=$&half td=34n fall=1
-  meas tran t_rise trig v(clk) val=$&half td=44n rise=1 targ v(q$b) val=$&half td=44n rise=1
-  if t_fall > t_access
+  let t_fall = -1
+  let t_rise = -1
+  meas tran t_fall trig v(clk) val=$&half td=34n rise=1 targ v(q$b) val=$&half td=34n fall=1 > /dev/null
+  meas tran t_rise trig v(clk) val=$&half td=44n rise=1 targ v(q$b) val=$&half td=44n rise=1 > /dev/null
+  if t_fall lt 0
+    echo "read_path: error: q$b did not fall in the read of W0"
+    let failures = failures + 1
+  end
+  if t_rise lt 0
+    echo "read_path: error: q$b did not rise in the read of W15"
+    let failures = failures + 1
+  end
+  if t_fall gt t_access
     let t_access = t_fall
   end
-  if t_rise > t_access
+  if t_rise gt t_access
     let t_access = t_rise
   end
   let bit = bit + 1
 end
 
 * split at sense enable, signed toward the stored value
-meas tran t_sae0 when v(xdut.xcore.sae)=$&half rise=1 td=34n
-meas tran t_sae15 when v(xdut.xcore.sae)=$&half rise=1 td=44n
-meas tran t_clk_sae trig v(clk) val=$&half td=34n rise=1 targ v(xdut.xcore.sae) val=$&half td=34n rise=1
+let t_sae0 = -1
+let t_sae15 = -1
+let t_clk_sae = -1
+meas tran t_sae0 when v(xdut.xcore.sae)=$&half rise=1 td=34n > /dev/null
+meas tran t_sae15 when v(xdut.xcore.sae)=$&half rise=1 td=44n > /dev/null
+meas tran t_clk_sae trig v(clk) val=$&half td=34n rise=1 targ v(xdut.xcore.sae) val=$&half td=34n rise=1 > /dev/null
+if t_sae0 lt 0
+  echo "read_path: error: no sense enable in the read of W0"
+  quit 1
+end
+if t_sae15 lt 0
+  echo "read_path: error: no sense enable in the read of W15"
+  quit 1
+end
 let split = 10
 let column = 0
-while column < 16
+while column lt 16
   set c = "$&column"
-  unlet bl0 blb0 bl15 blb15
-  meas tran bl0 find v(xdut.xcore.xarray.xcol$c.bl) at=$&t_sae0
-  meas tran blb0 find v(xdut.xcore.xarray.xcol$c.blb) at=$&t_sae0
-  meas tran bl15 find v(xdut.xcore.xarray.xcol$c.bl) at=$&t_sae15
-  meas tran blb15 find v(xdut.xcore.xarray.xcol$c.blb) at=$&t_sae15
-  if blb0 - bl0 < split
+  meas tran bl0 find v(xdut.xcore.xarray.xcol{$c}.bl) at=$&t_sae0 > /dev/null
+  meas tran blb0 find v(xdut.xcore.xarray.xcol{$c}.blb) at=$&t_sae0 > /dev/null
+  meas tran bl15 find v(xdut.xcore.xarray.xcol{$c}.bl) at=$&t_sae15 > /dev/null
+  meas tran blb15 find v(xdut.xcore.xarray.xcol{$c}.blb) at=$&t_sae15 > /dev/null
+  if blb0 - bl0 lt split
     let split = blb0 - bl0
   end
-  if bl15 - blb15 < split
+  if bl15 - blb15 lt split
     let split = bl15 - blb15
   end
   let column = column + 1
@@ -78,32 +110,35 @@ end
 * word lines that are not addressed
 let glitch = 0
 let row = 1
-while row < 15
+while row lt 15
   set r = "$&row"
-  unlet peak
-  meas tran peak max v(xdut.xcore.wl$r)
-  if peak > glitch
+  meas tran peak max v(xdut.xcore.wl{$r}) > /dev/null
+  if peak gt glitch
     let glitch = peak
   end
   let row = row + 1
 end
-meas tran peak0 max v(xdut.xcore.wl0) from=12n to=32n
-meas tran peak0b max v(xdut.xcore.wl0) from=42n to=52n
-meas tran peak15 max v(xdut.xcore.wl15) from=0 to=12n
-meas tran peak15b max v(xdut.xcore.wl15) from=32n to=42n
+meas tran peak0 max v(xdut.xcore.wl0) from=12n to=32n > /dev/null
+meas tran peak0b max v(xdut.xcore.wl0) from=42n to=52n > /dev/null
+meas tran peak15 max v(xdut.xcore.wl15) from=0 to=12n > /dev/null
+meas tran peak15b max v(xdut.xcore.wl15) from=32n to=42n > /dev/null
 foreach edge peak0 peak0b peak15 peak15b
-  if $edge > glitch
+  if $edge gt glitch
     let glitch = $edge
   end
 end
 
+if failures gt 0
+  echo "read_path: error: $&failures outputs did not switch"
+  quit 1
+end
 let t_access_ns = t_access * 1e9
 let split_mv = split * 1e3
 let wl_glitch_mv = glitch * 1e3
-let t_sense_ns = (t_sae0 - 35n) * 1e9
+let t_sae_ns = t_clk_sae * 1e9
 echo "t_access_ns = $&t_access_ns"
 echo "split_mv = $&split_mv"
 echo "wl_glitch_mv = $&wl_glitch_mv"
-echo "t_sae_ns = $&t_sense_ns"
+echo "t_sae_ns = $&t_sae_ns"
 .endc
 .end

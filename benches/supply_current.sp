@@ -23,13 +23,17 @@ VA3 a3_src 0 pulse(0 {vdd} 160n 50p 50p 159.95n 320n)
 VD d_src 0 pulse({vdd} 0 20n 50p 50p 19.95n 40n)
 .include $ROOT/benches/macro_pins.sp
 
-.option method=gear reltol=1e-4
+* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
+* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
+.option method=gear reltol=1e-3 klu rshunt=1e12
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.xcore.dl_in)=0
 .control
 save i(vddm) clk q0 q15
-tran 20p 246n
+tran 100p 246n
 
 * 20 cycles after 4 of warm-up
-meas tran i_supply avg i(vddm) from=45n to=245n
+meas tran i_supply avg i(vddm) from=45n to=245n > /dev/null
 let i_avg_ua = -i_supply * 1e6
 echo "i_avg_ua = $&i_avg_ua"
 .endc
