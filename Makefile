@@ -54,6 +54,7 @@ $(BUILD)/cosim/march.vvp: $(CHECKER_SRC)
 levels:
 	tclsh scripts/gen_levels.tcl $(BUILD)/levels
 	python3 scripts/gen_schematics.py $(BUILD)/schematics
+	tclsh scripts/gen_power_up.tcl $(BUILD)/power_up
 	@mkdir -p $(BUILD)/trim
 	tclsh scripts/write_codes.tcl trim/codes.csv $(BUILD)/trim/codes.sp
 

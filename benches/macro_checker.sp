@@ -83,6 +83,7 @@ XDUT acc rd wr aq0 aq1 aq2 aq3
 .option method=gear reltol=1e-3 klu rshunt=1e12 xtrtol=7
 * the delay line's inverter chain fails gmin stepping when cold: seed its input low
 .nodeset v(xdut.dl_in)=0
+.include $ROOT/benches/power_up_core.sp
 .csparam vsup = {vdd}
 .control
 save clk done bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 br10

@@ -28,6 +28,7 @@ VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 .option method=gear reltol=1e-3 klu rshunt=1e12
 * the delay line's inverter chain fails gmin stepping when cold: seed its input low
 .nodeset v(xdut.xcore.dl_in)=0
+.include $ROOT/benches/power_up_macro.sp
 .csparam vsup = {vdd}
 .control
 save clk xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

@@ -28,6 +28,7 @@ VD d_src 0 pulse({vdd} 0 20n 50p 50p 19.95n 40n)
 .option method=gear reltol=1e-3 klu rshunt=1e12
 * the delay line's inverter chain fails gmin stepping when cold: seed its input low
 .nodeset v(xdut.xcore.dl_in)=0
+.include $ROOT/benches/power_up_macro.sp
 .control
 save i(vddm) clk q0 q15
 tran 100p 246n
