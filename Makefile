@@ -12,7 +12,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
-.PHONY: all netlists schematics periph-plots seq cosim levels test march trim clean
+.PHONY: all netlists schematics periph-plots seq cosim levels test march clean
 all: netlists seq cosim levels
 
 netlists: $(NETLISTS)
@@ -61,6 +61,14 @@ levels:
 # project tests: tester, trim-code writer, sequencer netlister
 test: all
 	tclsh tests/run.tcl
+
+# March C- on the whole macro at typical; the record is committed with the run that made it
+march: all
+	@mkdir -p records
+	{ echo "March C- at tt, 1.2 V, 25 C, whole macro, sequencer and tester in d_cosim"; \
+	  echo "run: signoff sim scripts/march.toml march --corner tt --at vdd=1.2 --at temp=25, $$(date -u +%F)"; \
+	  signoff sim scripts/march.toml march --corner tt --at vdd=1.2 --at temp=25 --out $(BUILD)/march 2>&1; \
+	  echo "exit status $$?"; } | tee records/march_tt.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,54 @@
+March C-: whole macro, sequencer and tester in d_cosim
+.include $ROOT/spice/clinch_core.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/st8t_cell.sp
+.include $ROOT/trim/codes.sp
+
+* kit flop clock-to-Q into 20 fF: slow Liberty at 1.08 V, fast at 1.32 V, typical at 1.2 V
+.param tflop = {vdd < 1.15 ? 0.45n : vdd > 1.25 ? 0.20n : 0.30n}
+.param trim_use = {trim_code}
+
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/march.vvp"] delay={tflop}
+.include $ROOT/benches/cosim_macro.sp
+
+.option method=gear reltol=1e-3 klu rshunt=1e12 xtrtol=7
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.dl_in)=0
+.include $ROOT/benches/power_up_core.sp
+.csparam vsup = {vdd}
+.control
+save clk done bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 br10
+* 160 operations from the rise at 5 ns; the last read is judged at 1610 ns
+tran 100p 1616n
+
+* count what the tester read
+let last = length(time) - 1
+let half = vsup / 2
+let finished = done[last]
+if finished lt half
+  echo "march: error: the tester did not finish"
+  quit 1
+end
+let bits_correct = 0
+let bits_read = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  let level = bc{$bit}[last]
+  if level gt half
+    let bits_correct = bits_correct + weight
+  end
+  let level = br{$bit}[last]
+  if level gt half
+    let bits_read = bits_read + weight
+  end
+  let weight = 2 * weight
+end
+if bits_read ne 1280
+  echo "march: error: $&bits_read bits read, 1280 expected"
+  quit 1
+end
+echo "march_bits_correct = $&bits_correct"
+echo "march_bits_read = $&bits_read"
+.endc
+.end

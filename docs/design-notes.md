@@ -22,3 +22,59 @@ in 12 steps (0.26 mV at 1.08 V), in the snm bench too.
 **The RTL flops never reset in simulation.** A reset net that starts low gives no falling edge,
 so `negedge rst_n` never fired and the toggle flop stayed unknown. Benches now start RST_N high,
 pulse it low and release it, as a real power-on reset does.
+
+## Sense amplifier
+
+**Offset sigma was 19.8 mV on the first cut.** With the inputs at VDD the input pair is in
+triode by the time the latch NMOS turn on, so the latch's own offset reaches the input almost
+one to one (16.3 mV of it, found by turning mismatch off device by device). A weaker tail did not
+help. The fix is area: the pair is 2u/0.5u, the latch NMOS 4u/0.4u and the latch PMOS 2u/0.25u,
+which gives 9.8 mV.
+
+**The larger devices made the amplifier too slow at ss,** 0.70 ns from SAE to Q, and a 3u tail
+loaded SAE with 8.9 fF. The NAND latch switches only once its input node is near ground. A 2u
+tail, 0.3u reset devices and 0.7u NAND input PMOS bring it to 0.676 ns and 6.5 fF.
+
+**The bisection found no decision near zero input** at ss and on some tt samples, because the
+latch PMOS (0.6u/0.2u) was too weak to resolve a small difference within 2 ns. The latch PMOS is
+now 2u/0.25u.
+
+**Open:** the 1 um2 pair kicks both bit lines down by 0.26 to 0.43 V when SAE rises, and the
+offset moves by about 4.4 mV with the value that Q held before, because the NAND inputs load the
+two latch nodes unequally. Neither is fixed; the measured offset and delay include both.
+
+## Periphery
+
+**The operating point failed when cold.** At ss and ff, -40 C, gmin and source stepping did not
+converge on the 16-stage delay chain. Every bench seeds the chain's input low with a .nodeset.
+
+**SAE fired before the word line.** TRIM = 7 fired 15 to 36 ps ahead of the word line at every
+corner. A narrower NOR2 NMOS (3u to 1.4u) adds a delay made of gates, which tracks the corner,
+and moves the fastest tap to 13 to 27 ps after the word line.
+
+**The trim steps were uneven,** 144 ps between codes 3 and 4 at ss against about 100 ps
+elsewhere. The selected input's place in the group NAND4's stack set how much stack charge moved,
+the NOR2 stack was not symmetric, and tap 0 had no load. The group NMOS is now 0.5u, the NOR2 is
+two swapped half-width stacks, and tap 0 carries a dummy gate. The worst step is now 113 ps
+against 101 ps.
+
+## Benches and simulation
+
+**Node names built from loop variables were lost.** ngspice reads `$c.bl` as a variable named
+`c.bl`, and `{$bit}[last]` in an `if` as list indexing. Names are now written `xcol{$c}.bl`, and
+indexed values are copied with `let` before they are compared.
+
+**Measures printed stray figures.** A `meas` in a .control block prints a `name = value` line,
+which signoff reads as a figure. Every such measure is sent to /dev/null.
+
+**A whole-macro run took 10 minutes for 52 ns.** Three things set it: a `tran` step of 10 ps,
+which is also the largest step ngspice takes; the default sparse solver; reltol 1e-4. A 100 ps
+step, KLU and reltol 1e-3 bring read_path to 2.4 minutes, with t_access moving by 2%. ngspice
+also cuts trtol to 1 when XSPICE devices are present, which added half again to the macro
+checker's time points; `xtrtol=7` keeps the analog tolerance.
+
+**Some runs stopped with "timestep too small" near 1 ns,** on quiet nodes such as the clock
+buffer's inner net or a trim pin, in about one run in twenty. The transient started from an
+operating point with 272 latches balanced at mid-rail. The macro benches now give every storage
+node and output latch a .nodeset (benches/power_up_*.sp, typed out by scripts/gen_power_up.tcl)
+and add rshunt of 1 Tohm, which costs about 13 nA over the whole macro.
