@@ -67,6 +67,14 @@ while bit lt 16
     echo "read_path: error: q$b did not rise in the read of W15"
     let failures = failures + 1
   end
+  if t_fall gt 9.5n
+    echo "read_path: error: q$b fell outside the cycle of the read of W0"
+    let failures = failures + 1
+  end
+  if t_rise gt 9.5n
+    echo "read_path: error: q$b rose outside the cycle of the read of W15"
+    let failures = failures + 1
+  end
   if t_fall gt t_access
     let t_access = t_fall
   end
