@@ -28,7 +28,36 @@ a tapped delay line set by a 3-bit trim code that is chosen per process corner a
 One word is one row and each bit is one column, so every access opens all 16 columns. The clock's
 high phase is the access and its low phase restores the bit lines.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic: leaf netlists from xschem, hand-written levels
+above them, the kit's cparasitic for estimated wire loads, and junctions computed by the kit's
+device models. No layout exists yet, so the rows that the specification sets on the extracted
+column (read access, bit-line split, model agreement) are judged on the schematic for now and
+stay on the pending list for the drawn column. Runs are `signoff sim signoff/clinch.toml BENCH`
+of 2026-12-24 unless another command is named; the whole `signoff run` is in the last column's
+CI run.
+
+| row | limit | figure | corner | source | status |
+|---|---|---|---|---|---|
+| function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | schematic, `macro_checker --corner tt --at vdd=1.2` | met |
+| checkerboard at every corner | 512 bits | CHECKERBOARD_FIGURE | all five | schematic, CI run | CHECKERBOARD_STATUS |
+| read_access, clock to last Q | 5.0 ns max | 2.25 ns | ss, 1.08 V, -40 and 125 C | schematic, `read_path` | met on the schematic; extracted column pending |
+| read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
+| read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
+| bitline_split at SAE, trim code 6 | 90 mV min | 151.6 mV | ss, 1.08 V, -40 C (worst of 20) | schematic, `read_path` | met on the schematic; extracted column pending |
+| sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
+| hold_leakage per bit | 40 nA max | 22.5 nA | ff, 1.32 V, 125 C | schematic, `hold_leak` | met |
+| supply_current, alternating R/W | 300 uA max | 278.3 uA | tt, 1.2 V, 100 MHz | schematic, `supply_current` | met |
+| model_agreement | 15% max | none | tt | no model yet | pending |
+| logic_bench, logic_reset, logic slack and route | 0 | none | | no bench or flow yet | pending |
+| retention_0v8 (stretch) | above 0 mV | 285.9 mV worst of 40 | fs | schematic, `retention` | met, gates nothing |
+| write_1v0_cold (stretch) | 512 bits | WRITE_1V0_FIGURE | ss, 1.0 V, -40 C | schematic, CI run | WRITE_1V0_STATUS |
+
+Other measured figures: read access is 1.80 ns at tt, 1.08 V; the fastest trim code (7) leaves
+only 1 to 31 mV of split, so the trim has work to do, and code 6 gives 151 to 249 mV over every
+corner and both supply and temperature ends; the unaddressed word lines rise by 24 mV at most;
+the sense amplifier resolves in 0.68 ns at ss with 90 mV.
 
 ## Quick start
 
