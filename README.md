@@ -86,7 +86,26 @@ of SIGNOFF PASS is signed off. SIGNOFF_VERDICT
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
-RUN_TIMES
+## Run times
+
+Each bench run uses one core (ngspice with one thread). Times were read from the runs of
+2026-12-24 on this machine while other runs shared its 8 cores.
+
+| bench | runs in `signoff run` | time a run |
+|---|---|---|
+| macro_checker | 6 (five corners, and ss at 1.0 V for the stretch row) | 19.4 min at tt |
+| read_path | 20 (five corners, both supply and temperature ends) | 2.7 min |
+| hold_leak | 1 (ff, 125 C) | 7.1 min |
+| supply_current | 1 (tt) | 10.4 min |
+| sa_offset | 5 corners and 40 samples | 8 to 11 s |
+| snm, retention | 5 corners and 40 samples each | about 1 s |
+| periph_timing | 5 corners (no row; block timing) | 2.4 min |
+| march (make march, not in CI) | 1 (tt) | MARCH_TIME |
+
+A whole `signoff run signoff/clinch.toml` took CI_TIME on 8 cores. That is above the aim of
+30 minutes, because six whole-macro checker runs of about 20 minutes each cannot be shortened
+without leaving corners out; on a machine with 2 cores it would take about CI_TIME_2 and come
+near the 120-minute limit of CI.
 
 ## Layout of the tree
 
