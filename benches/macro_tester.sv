@@ -24,6 +24,7 @@ module macro_tester #(
     int  step;
     logic        pending_read;
     logic [15:0] pending_data;
+    logic [3:0]  pending_addr;
 
     function automatic logic [15:0] checker_word(input int word, input logic inverse);
         logic [15:0] pattern;
@@ -75,12 +76,19 @@ module macro_tester #(
         done         = 1'b0;
         pending_read = 1'b0;
         pending_data = 16'd0;
+        pending_addr = 4'd0;
     end
 
     // check the last read and set up the next operation at the falling edge
     // Q is judged half a cycle after the rise that started the read.
     always @(negedge clk) begin
         if (pending_read) begin
+            // print every read of the checkerboard, and each failing read of March C-
+            if (q !== pending_data)
+                $display("read word %0d: Q = %04h, expected %04h, MISMATCH", pending_addr, q,
+                         pending_data);
+            else if (ALGORITHM == 0)
+                $display("read word %0d: Q = %04h", pending_addr, q);
             bits_correct <= bits_correct + 11'(count_matches(q, pending_data));
             bits_read    <= bits_read + 11'd16;
         end
@@ -101,8 +109,10 @@ module macro_tester #(
     // note which rise starts a read
     always @(posedge clk) begin
         pending_read <= en & ~we;
-        if (step > 0)
+        if (step > 0) begin
             pending_data <= op_data[step - 1];
+            pending_addr <= op_addr[step - 1];
+        end
     end
 
 endmodule
