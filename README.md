@@ -41,7 +41,7 @@ CI run.
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
 | function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | schematic, `macro_checker --corner tt --at vdd=1.2` | met |
-| checkerboard at every corner | 512 bits | CHECKERBOARD_FIGURE | all five | schematic, CI run | CHECKERBOARD_STATUS |
+| checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | schematic, CI run | met on the schematic |
 | read_access, clock to last Q | 5.0 ns max | 2.25 ns | ss, 1.08 V, -40 and 125 C | schematic, `read_path` | met on the schematic; extracted column pending |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
@@ -49,10 +49,11 @@ CI run.
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
 | hold_leakage per bit | 40 nA max | 22.5 nA | ff, 1.32 V, 125 C | schematic, `hold_leak` | met |
 | supply_current, alternating R/W | 300 uA max | 278.3 uA | tt, 1.2 V, 100 MHz | schematic, `supply_current` | met |
+| March C- (`make march`), 1280 reads | every read correct | 1280 of 1280 | tt, 1.2 V, 25 C | schematic, `make march`, record in records/march_tt.txt | passes at tt; other corners pending |
 | model_agreement | 15% max | none | tt | no model yet | pending |
 | logic_bench, logic_reset, logic slack and route | 0 | none | | no bench or flow yet | pending |
-| retention_0v8 (stretch) | above 0 mV | 285.9 mV worst of 40 | fs | schematic, `retention` | met, gates nothing |
-| write_1v0_cold (stretch) | 512 bits | WRITE_1V0_FIGURE | ss, 1.0 V, -40 C | schematic, CI run | WRITE_1V0_STATUS |
+| retention_0v8 (stretch) | above 0 mV | 329.7 mV worst of 40 | tt | schematic, CI run | met, gates nothing |
+| write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | schematic, CI run | met, gates nothing |
 
 Other measured figures: read access is 1.80 ns at tt, 1.08 V; the fastest trim code (7) leaves
 only 1 to 31 mV of split, so the trim has work to do, and code 6 gives 151 to 249 mV over every
@@ -82,30 +83,33 @@ make test
 
 The project is judged by `signoff`, the machine's sign-off command (`signoff help`), which this
 project needs and does not contain. CI runs `signoff run signoff/clinch.toml`. Only a last line
-of SIGNOFF PASS is signed off. SIGNOFF_VERDICT
+of SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN, so clinch-array is not signed
+off. In the CI run of 2026-12-24 the lock, rebuilt and faults checks passed and the spec check
+passed 9 of its 15 rows. The six rows still open are the model's agreement with the column and
+the sequencer's bench, reset test, slack and routing, because the model, the sequencer's bench
+and its flow script are not built yet.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Run times
 
-Each bench run uses one core (ngspice with one thread). Times were read from the runs of
-2026-12-24 on this machine while other runs shared its 8 cores.
+Each bench run uses one core (ngspice with one thread). The times below are those of the CI run
+of 2026-12-24 on a clean clone (8 cores), while two other whole-macro runs shared the machine.
 
 | bench | runs in `signoff run` | time a run |
 |---|---|---|
-| macro_checker | 6 (five corners, and ss at 1.0 V for the stretch row) | 19.4 min at tt |
-| read_path | 20 (five corners, both supply and temperature ends) | 2.7 min |
-| hold_leak | 1 (ff, 125 C) | 7.1 min |
-| supply_current | 1 (tt) | 10.4 min |
-| sa_offset | 5 corners and 40 samples | 8 to 11 s |
-| snm, retention | 5 corners and 40 samples each | about 1 s |
-| periph_timing | 5 corners (no row; block timing) | 2.4 min |
-| march (make march, not in CI) | 1 (tt) | MARCH_TIME |
+| macro_checker | 6 (five corners, and ss at 1.0 V and -40 C for the stretch row) | 13.4 to 16.8 min |
+| read_path | 20 (five corners, both supply and temperature ends) | 1.8 to 2.7 min |
+| hold_leak | 1 (ff, 1.32 V, 125 C) | 5.3 min |
+| supply_current | 1 (tt) | 8.0 min |
+| sa_offset | 40 samples at tt | 5 to 11 s |
+| snm, retention | 5 corners and 40 samples at tt; 40 samples at tt | about 1 s |
+| march (`make march`, not in CI) | 1 (tt) | 35.4 min |
 
-A whole `signoff run signoff/clinch.toml` took CI_TIME on 8 cores. That is above the aim of
-30 minutes, because six whole-macro checker runs of about 20 minutes each cannot be shortened
-without leaving corners out; on a machine with 2 cores it would take about CI_TIME_2 and come
-near the 120-minute limit of CI.
+The whole of `.ci/run` (install, build, tests and `signoff run`) took 29.7 min on 8 cores, just
+within the aim of 30 minutes. The six whole-macro checker runs set that time, and none can be
+left out without leaving a corner out. The runs add up to about 155 min of one core, so a machine
+with 2 cores would take about 80 min.
 
 ## Layout of the tree
 
