@@ -12,7 +12,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
-.PHONY: all netlists schematics periph-plots seq cosim levels test march clean
+.PHONY: all netlists schematics periph-plots seq cosim levels test checker march clean
 all: netlists seq cosim levels
 
 netlists: $(NETLISTS)
@@ -61,6 +61,11 @@ levels:
 # project tests: tester, trim-code writer, sequencer netlister
 test: all
 	tclsh tests/run.tcl
+
+# main job: checkerboard and inverse on the whole macro at typical, each word read printed
+checker: all
+	signoff sim signoff/clinch.toml macro_checker --corner tt --at vdd=1.2 --at temp=25 --out $(BUILD)/checker
+	grep -h '^read word' $(BUILD)/checker/spec/macro_checker/*/run.log
 
 # March C- on the whole macro at typical; the record is committed with the run that made it
 march: all

@@ -66,14 +66,17 @@ You need the tools of this machine's image (ngspice 45, xschem, Yosys with read_
 Verilog, Tcl with tcllib) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs
 the Debian packages it uses.
 
-Run the main job, the whole macro at typical writing and reading the checkerboard and its inverse:
+Run the main job, the whole macro at typical (tt, 1.2 V, 25 C) writing and reading back the
+checkerboard and its inverse:
 
 ```
-make all && signoff sim signoff/clinch.toml macro_checker --corner tt
+apt-get install -y make tcl tcllib rsync && make checker
 ```
 
-It prints `bits_correct` (of 512 reads) and `bits_written` (storage nodes probed after each
-write pass). Run the tests, the command that CI calls:
+It builds the netlists, the sequencer's mapping and the d_cosim tester, runs the macro_checker
+bench for about 15 minutes, and prints `bits_correct` (of 512 reads) and `bits_written` (storage
+nodes probed after each write pass), then each word that was read (`read word 0: Q = aaaa`), with
+`MISMATCH` and the expected value on a wrong one. Run the tests, the command that CI calls:
 
 ```
 make test
@@ -122,5 +125,7 @@ with 2 cores would take about 80 min.
 | trim/ | trim codes per process corner; codes.sp is written by scripts/write_codes.tcl from codes.csv |
 | scripts/ | synthesis and netlisting of the sequencer, generators, plots |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | the project's own tests (tests/run.tcl) and their cases |
+| tests/ | the project's own tests (tests/run.tcl), their cases, and the design-review patches in tests/review/ |
 | docs/ | datasheets of the blocks, the review table, design notes, plots |
+| doc/ | the design review of the plan |
+| records/ | results of make targets too long for CI, each with the run that made it |
