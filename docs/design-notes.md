@@ -78,3 +78,11 @@ buffer's inner net or a trim pin, in about one run in twenty. The transient star
 operating point with 272 latches balanced at mid-rail. The macro benches now give every storage
 node and output latch a .nodeset (benches/power_up_*.sp, typed out by scripts/gen_power_up.tcl)
 and add rshunt of 1 Tohm, which costs about 13 nA over the whole macro.
+
+**A 0 V ammeter in the sequencer's supply stalled supply_current.** The first copy for the
+design-review case R4 put a 0 V source between the macro supply and the sequencer's supply pin.
+That run did not finish within the bench's 30-minute time-out, twice, against 8 minutes for the
+same bench without the source; the cause was not found. The case now gives the sequencer a
+supply source of its own (tests/review/r4_sequencer_apart.patch), which finishes in about
+10 minutes and measures the macro and the sequencer apart. The first copy is kept as a listed
+miss.
