@@ -58,7 +58,9 @@ CI run.
 Other measured figures: read access is 1.80 ns at tt, 1.08 V; the fastest trim code (7) leaves
 only 1 to 31 mV of split, so the trim has work to do, and code 6 gives 151 to 249 mV over every
 corner and both supply and temperature ends; the unaddressed word lines rise by 24 mV at most;
-the sense amplifier resolves in 0.68 ns at ss with 90 mV.
+the sense amplifier resolves in 0.68 ns at ss with 90 mV. Of the 278.3 uA supply current at tt, the
+sequencer draws 87.0 uA and the rest of the macro 191.3 uA (`scripts/review_case.sh
+r4_sequencer_apart supply_current`).
 
 ## Quick start
 
