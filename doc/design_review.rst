@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
 who read only the requirements and the plan. Each finding below was worked through a concrete
 case, and the plan was fixed before design started. A second round of cases, read from the
 plan and the specification without simulation, followed once the first circuits existed.
-The test or run that covers each finding, with its result, is in the review table of
-docs/review.md.
+The test or run that covers each finding, with its result, is in the table of review tests
+and results.
 
 First round
 -----------
