@@ -111,7 +111,8 @@ of 2026-12-24 on a clean clone (8 cores), while two other whole-macro runs share
 | snm, retention | 5 corners and 40 samples at tt; 40 samples at tt | about 1 s |
 | march (`make march`, not in CI) | 1 (tt) | 35.4 min |
 
-The whole of `.ci/run` (install, build, tests and `signoff run`) took 29.7 min on 8 cores, just
+The whole of `.ci/run` (install, build, tests and `signoff run`) took 29.7 min on 8 cores with the
+other runs sharing, and 27.3 min in a second CI run of the same day with the machine to itself,
 within the aim of 30 minutes. The six whole-macro checker runs set that time, and none can be
 left out without leaving a corner out. The runs add up to about 155 min of one core, so a machine
 with 2 cores would take about 80 min.
