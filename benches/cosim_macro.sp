@@ -1,6 +1,12 @@
 * macro core with the sequencer and tester in d_cosim
 * A deck defines .param trim_use and the d_cosim model "logic".
 
+* levels of the macro core
+.include $ROOT/spice/clinch_core.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/st8t_cell.sp
+
 * supply and pins
 VDD vdd 0 {vdd}
 VCLK clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -71,3 +77,7 @@ XDUT acc rd wr aq0 aq1 aq2 aq3
 * KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
 * rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
 * xtrtol keeps the analog truncation tolerance that the d_cosim devices would cut to 1.
+.option method=gear reltol=1e-3 klu rshunt=1e12 xtrtol=7
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.dl_in)=0
+.include $ROOT/benches/power_up_core.sp

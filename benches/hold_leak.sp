@@ -1,10 +1,4 @@
 hold leakage: whole macro holding data with the clock stopped
-.include $ROOT/spice/clinch_array.sp
-.include $ROOT/spice/clinch_core.sp
-.include $ROOT/spice/array.sp
-.include $ROOT/spice/column.sp
-.include $ROOT/spice/st8t_cell.sp
-.include $ROOT/build/seq/seq.sp
 .include $ROOT/trim/codes.sp
 .param trim_use = {trim_code}
 
@@ -23,11 +17,6 @@ VA3 a3_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n)
 VD d_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 .include $ROOT/benches/macro_pins.sp
 
-* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
-* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
-.option method=gear reltol=1e-3 klu rshunt=1e12
-* the delay line's inverter chain fails gmin stepping when cold: seed its input low
-.nodeset v(xdut.xcore.dl_in)=0
 .include $ROOT/benches/power_up_macro.sp
 .csparam vsup = {vdd}
 .control

@@ -1,6 +1,14 @@
 * macro pins: buffered drive, own supply for the macro, loaded outputs
 * A bench defines VDD, VCLK, VRST, VEN, VWE, VA0 to VA3, VD and .param trim_use.
 
+* levels of the macro
+.include $ROOT/spice/clinch_array.sp
+.include $ROOT/spice/clinch_core.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/st8t_cell.sp
+.include $ROOT/build/seq/seq.sp
+
 * macro supply, apart from the bench's buffers and loads
 VDDM vddm 0 {vdd}
 
@@ -44,3 +52,9 @@ XDUT clk rst_n en we a0 a1 a2 a3
 + trim0 trim1 trim2
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 clinch_array
 .include $ROOT/benches/q_loads.sp
+
+* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
+* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
+.option method=gear reltol=1e-3 klu rshunt=1e12
+* the delay line's inverter chain fails gmin stepping when cold: seed its input low
+.nodeset v(xdut.xcore.dl_in)=0

@@ -1,8 +1,4 @@
 March C-: whole macro, sequencer and tester in d_cosim
-.include $ROOT/spice/clinch_core.sp
-.include $ROOT/spice/array.sp
-.include $ROOT/spice/column.sp
-.include $ROOT/spice/st8t_cell.sp
 .include $ROOT/trim/codes.sp
 
 * kit flop clock-to-Q into 20 fF: slow Liberty at 1.08 V, fast at 1.32 V, typical at 1.2 V
@@ -12,10 +8,6 @@ March C-: whole macro, sequencer and tester in d_cosim
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/march.vvp"] delay={tflop}
 .include $ROOT/benches/cosim_macro.sp
 
-.option method=gear reltol=1e-3 klu rshunt=1e12 xtrtol=7
-* the delay line's inverter chain fails gmin stepping when cold: seed its input low
-.nodeset v(xdut.dl_in)=0
-.include $ROOT/benches/power_up_core.sp
 .csparam vsup = {vdd}
 .control
 save clk done bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 br10

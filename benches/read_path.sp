@@ -1,10 +1,4 @@
 read path: access time and bit-line split, whole macro with the sequencer as transistors
-.include $ROOT/spice/clinch_array.sp
-.include $ROOT/spice/clinch_core.sp
-.include $ROOT/spice/array.sp
-.include $ROOT/spice/column.sp
-.include $ROOT/spice/st8t_cell.sp
-.include $ROOT/build/seq/seq.sp
 .include $ROOT/trim/codes.sp
 .param trim_use = {trim_code}
 
@@ -23,11 +17,6 @@ VA3 a3_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 .include $ROOT/benches/macro_pins.sp
 
-* KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
-* rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
-.option method=gear reltol=1e-3 klu rshunt=1e12
-* the delay line's inverter chain fails gmin stepping when cold: seed its input low
-.nodeset v(xdut.xcore.dl_in)=0
 .include $ROOT/benches/power_up_macro.sp
 .csparam vsup = {vdd}
 .control

@@ -4,7 +4,7 @@ ST8T hold static noise margin on the retention supply
 * is seeded by .nodeset, checked at zero noise, then the noise is bisected.
 * The array rail VDDC sits at the retention supply vret, word line off.
 .csparam vsup={vret}
-.param state=1
+.param vcell={vret}
 
 * retention rail, word line off, bit lines at the supply
 Vddc vddc 0 {vret}
@@ -12,73 +12,8 @@ Vwl wl 0 0
 Vbl bl 0 {vdd}
 Vblb blb 0 {vdd}
 
-* two halves, loop opened
-Xplain wl bl inp q vddc 0 st8t_half_plain
-Xst wl blb ins qb vddc 0 st8t_half_st
-
-* noise sources: state 1 (q high) flips by raising inp and lowering ins
-Vnp inp qb 0
-Vns ins q 0
-
-* state seed
-.nodeset v(q)={state*vret} v(qb)={(1-state)*vret} v(inp)={(1-state)*vret} v(ins)={state*vret}
-
 .control
-* loop state lives in shell variables: each op opens a new plot
-set st = 1
-repeat 2
-  alterparam state = $st
-  reset
-  let sgn = 2*$st - 1
-  set sgn = "$&sgn"
-* check the seeded state at zero noise
-  alter vnp dc = 0
-  alter vns dc = 0
-  op
-  let d = $sgn*(v(q) - v(qb))
-  if d < 0.6*vsup
-    echo "ERROR: state $st not held at zero noise"
-    quit 1
-  end
-* the cell must flip at a noise of the full rail
-  let hi = vsup
-  set hi = "$&hi"
-  let vp = $sgn*$hi
-  let vn = -$sgn*$hi
-  alter vnp dc = $&vp
-  alter vns dc = $&vn
-  op
-  let d = $sgn*(v(q) - v(qb))
-  if d > 0
-    echo "ERROR: state $st survives the full rail"
-    quit 1
-  end
-* bisect the largest noise the cell survives, 0.2 mV at 0.8 V
-  set lo = 0
-  repeat 12
-    let mid = ($lo + $hi)/2
-    set mid = "$&mid"
-    let vp = $sgn*mid
-    let vn = -$sgn*mid
-    alter vnp dc = $&vp
-    alter vns dc = $&vn
-    op
-    let d = $sgn*(v(q) - v(qb))
-    if d > 0
-      set lo = $mid
-    else
-      set hi = $mid
-    end
-  end
-  let snm_state = $lo*1000
-  set snm{$st} = "$&snm_state"
-  set st = 0
-end
-echo "state 1 (q high): $snm1 mV, state 0: $snm0 mV"
-let hold_snm = $snm0
-if $snm1 < $snm0
-  let hold_snm = $snm1
-end
-echo "hold_snm_mv = $&hold_snm"
+set figure = hold_snm_mv
 .endc
+.include $ROOT/benches/snm_loop.sp
 .end

@@ -18,7 +18,7 @@ mkdir -p "$copy"
 git ls-files -z | xargs -0 -I{} cp --parents {} "$copy"
 
 echo "review_case: applying $case_name.patch"
-(cd "$copy" && patch -p1 --quiet < "$patch_file")
+(cd "$copy" && patch -p1 -F0 --quiet < "$patch_file")
 
 echo "review_case: building and running $bench $*"
 (cd "$copy" && make -s all && signoff sim signoff/clinch.toml "$bench" "$@" --out build/signoff/review) \

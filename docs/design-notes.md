@@ -86,3 +86,12 @@ same bench without the source; the cause was not found. The case now gives the s
 supply source of its own (tests/review/r4_sequencer_apart.patch), which finishes in about
 10 minutes and measures the macro and the sequencer apart. The first copy is kept as a listed
 miss.
+
+**Review patches went stale and still applied.** When the d_cosim decks moved their pins into a
+shared include, the R10 and R4 copies no longer matched the decks line for line, and `patch`
+applied them with fuzz without a word. scripts/review_case.sh now applies with no fuzz, so a
+stale copy stops the run, and every copy was written again against the current decks. The
+shared parts of the macro benches (levels, solver options, the delay-line seed) now live in
+benches/macro_pins.sp and benches/cosim_macro.sp, and snm and retention share one loop
+(benches/snm_loop.sp); the expanded decks carry the same lines as before, and snm, retention
+and read_path at ss, 1.08 V, -40 C gave the same figures.
