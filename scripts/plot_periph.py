@@ -3,8 +3,8 @@
 
 Reruns the periph_timing decks that `signoff sim` wrote, with a short
 control block of its own, and draws:
-  docs/periph_phases.png  read and write phases at tt
-  docs/periph_trim.png    ACC to SAE against TRIM, with the word line, per corner
+  doc/periph_phases.png  read and write phases at tt
+  doc/periph_trim.png    ACC to SAE against TRIM, with the word line, per corner
 usage: plot_periph.py RUNDIR [RUNDIR ...]   (run folders holding run.sp, tt first)
 """
 import os

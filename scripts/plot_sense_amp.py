@@ -41,7 +41,7 @@ def histogram(values):
     ax.set_title(f"tt, 40 mismatch samples: mean {values.mean():.1f} mV, sigma {sigma:.1f} mV",
                  fontsize=9)
     fig.tight_layout()
-    fig.savefig("docs/sense_amp_offset.png")
+    fig.savefig("doc/sense_amp_offset.png")
 
 
 # read waveform at ss with a 90 mV split, from the signoff deck of that corner
@@ -76,7 +76,7 @@ wrdata wave.txt v(sae) v(bl) v(blb) v(xsa.latch_bl) v(xsa.latch_blb) v(q)
     bottom.set_ylabel("V")
     bottom.legend(fontsize=8, ncol=2)
     fig.tight_layout()
-    fig.savefig("docs/sense_amp_read_ss.png")
+    fig.savefig("doc/sense_amp_read_ss.png")
 
 
 histogram(offsets())

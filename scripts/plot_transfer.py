@@ -2,7 +2,7 @@
 """ST8T half transfer curves plot.
 
 Reads the table that tests/cases/st8t_transfer.sp writes at tt and draws
-docs/st8t_transfer.png. Run from the project root after
+doc/st8t_transfer.png. Run from the project root after
   signoff sim signoff/cellwork.toml transfer --corner tt
 """
 import sys
@@ -26,7 +26,7 @@ def crossing(vin, vout, level):
 
 def main():
     table = sys.argv[1] if len(sys.argv) > 1 else DEFAULT_TABLE
-    output = sys.argv[2] if len(sys.argv) > 2 else "docs/st8t_transfer.png"
+    output = sys.argv[2] if len(sys.argv) > 2 else "doc/st8t_transfer.png"
     data = np.loadtxt(table, skiprows=1)
     # columns: sweep, up input, plain up, Schmitt up, down input, Schmitt down
     vin_up, plain_up, st_up = data[:, 1], data[:, 2], data[:, 3]

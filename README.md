@@ -129,6 +129,5 @@ with 2 cores would take about 80 min.
 | scripts/ | synthesis and netlisting of the sequencer, generators, plots |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | the project's own tests (tests/run.tcl), their cases, and the design-review patches in tests/review/ |
-| docs/ | datasheets of the blocks, the review table, design notes, plots |
-| doc/ | the design review of the plan |
+| doc/ | the design review and its table of tests and results, datasheets of the blocks, design notes, plots |
 | records/ | results of make targets too long for CI, each with the run that made it |
