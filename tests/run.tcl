@@ -151,6 +151,69 @@ check seq_spice_refuses_wrong_ports {
     expect_error {exec tclsh scripts/seq_spice.tcl build/seq/seq_mapped.json $cells_sp [file join $scratch ports.sp] clk rst_n en} "differ"
 }
 
+# own rule measurement on small layouts
+proc run_rules {case} {
+    set status [catch {exec tclsh layout/rules.tcl tests/cases/rules_$case.mag} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} { error "rules crashed: $output" }
+    }
+    set figures [dict create exit $code]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+proc expect_rules {case want} {
+    set figures [run_rules $case]
+    dict for {name value} $want {
+        if {![dict exists $figures $name]} { error "$name not printed" }
+        expect_equal [dict get $figures $name] $value $name
+    }
+}
+check rules_tie_just_inside {
+    expect_rules tie_inside {exit 0 lu_b_worst_um 19.900 lu_b_violations 0}
+}
+check rules_tie_just_outside {
+    expect_rules tie_outside {exit 1 lu_b_worst_um 20.100 lu_b_violations 1}
+}
+check rules_tie_worst_either_order {
+    expect_rules tie_order_a {exit 0 lu_b_worst_um 15.000}
+    expect_rules tie_order_b {exit 0 lu_b_worst_um 15.000}
+}
+check rules_tie_skips_n_active_in_well {
+    expect_rules tie_well {exit 0 lu_b_worst_um 10.000}
+}
+check rules_tie_none_fails {
+    expect_rules tie_none {exit 1 lu_b_worst_um inf lu_b_violations 1}
+}
+check rules_metal1_wide_just_inside {
+    expect_rules m1_inside {exit 0 wide_space_pairs 1 wide_space_violations 0 wide_space_worst_margin_um 0.010}
+}
+check rules_metal1_wide_just_outside {
+    expect_rules m1_outside {exit 1 wide_space_violations 1 wide_space_worst_margin_um -0.010}
+}
+check rules_metal1_short_run_and_narrow_line_not_checked {
+    expect_rules m1_short_run {exit 0 wide_space_pairs 0}
+    expect_rules m1_narrow {exit 0 wide_space_pairs 0}
+}
+check rules_metal2_worst_either_order {
+    expect_rules m2_order_a {exit 0 wide_space_pairs 2 wide_space_worst_margin_um 0.010}
+    expect_rules m2_order_b {exit 0 wide_space_pairs 2 wide_space_worst_margin_um 0.010}
+}
+check rules_metal3_ten_micron_tier {
+    expect_rules m3_ten {exit 1 wide_space_violations 1 wide_space_worst_margin_um -0.050}
+}
+check rules_topmetal2 {
+    expect_rules tm2_inside {exit 0 wide_space_pairs 1 wide_space_worst_margin_um 0.100}
+    expect_rules tm2_outside {exit 1 wide_space_violations 1 wide_space_worst_margin_um -0.100}
+}
+check rules_refuse_bad_input {
+    foreach case {garbled cut_short hierarchical} { expect_rules $case {exit 2} }
+    expect_error {exec tclsh layout/rules.tcl tests/cases/rules_missing.mag} "cannot read"
+}
+
 puts ""
 if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"

@@ -1,0 +1,9 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 0 0 200 100
+<< psubdiff >>
+rect 3980 0 4080 100
+<< end >>
