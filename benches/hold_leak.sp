@@ -5,16 +5,18 @@ hold leakage: whole macro holding data with the clock stopped
 * supply and pins
 * Write words 0 to 15 (odd words FFFF, even words 0000) from 5 ns, read word 0 at 165 ns
 * so that every output latch holds a rail, then stop the clock low after 170 ns.
+* Address and data stop toggling by 200 ns: an edge inside the window would be
+* counted as leakage.
 VDD vdd 0 {vdd}
 VCLK clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n 17)
 VRST rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 VEN en_src 0 pwl(0 {vdd} 170n {vdd} 170.05n 0)
 VWE we_src 0 pwl(0 {vdd} 160n {vdd} 160.05n 0)
-VA0 a0_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
-VA1 a1_src 0 pulse(0 {vdd} 20n 50p 50p 19.95n 40n)
-VA2 a2_src 0 pulse(0 {vdd} 40n 50p 50p 39.95n 80n)
-VA3 a3_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n)
-VD d_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+VA0 a0_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n 9)
+VA1 a1_src 0 pulse(0 {vdd} 20n 50p 50p 19.95n 40n 5)
+VA2 a2_src 0 pulse(0 {vdd} 40n 50p 50p 39.95n 80n 2)
+VA3 a3_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n 1)
+VD d_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n 9)
 .include $ROOT/benches/macro_pins.sp
 
 .include $ROOT/benches/power_up_macro.sp
