@@ -17,6 +17,16 @@ The Schmitt half's raised trip point makes the margin of state 0 wider than half
 the search ceiling of half the supply was too low. The ceiling is now the full rail, bisected
 in 12 steps (0.26 mV at 1.08 V), in the snm bench too.
 
+## Bit-cell layout
+
+**The substrate tie on the BLB side failed pSD.k.** Its pSD was 0.60 x 0.30 um on the VSS rail,
+below the 0.25 um2 minimum even after Magic's growth. The tie is now 0.84 um long.
+
+**The longer tie then failed pSD.j** (0.30 um from pSD to an NMOS gate) against the outer finger
+of N2b. Magic grows pSD by 0.03 um around the tie's diffusion when it writes GDS, so a tie drawn
+clear of the gate can still be too close in the deck. The tie now starts 0.30 um from the gate
+edge as drawn, which leaves 0.32 um corner to corner on the written GDS.
+
 ## Sequencer
 
 **The RTL flops never reset in simulation.** A reset net that starts low gives no falling edge,
