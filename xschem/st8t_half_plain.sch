@@ -4,28 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {ST8T plain half: inverter P1/N1, access NA} -200 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=P1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PR = 1: P1 = NA, weak for writes} 40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=N1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {CR = 2: N1 = 2 x NA, read SNM} 40 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=NA l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {access, sets read current} 240 10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -90 0 1 {name=p1 lab=VDDC}
-C {lab_pin.sym} 20 -60 0 1 {name=p2 lab=VDDC}
-C {lab_pin.sym} -20 -60 0 0 {name=p3 lab=IN}
-C {lab_pin.sym} 20 -30 0 1 {name=p4 lab=OUT}
-C {lab_pin.sym} 20 30 0 1 {name=p5 lab=OUT}
-C {lab_pin.sym} -20 60 0 0 {name=p6 lab=IN}
-C {lab_pin.sym} 20 60 0 1 {name=p7 lab=VSS}
-C {lab_pin.sym} 20 90 0 1 {name=p8 lab=VSS}
-C {lab_pin.sym} 220 -30 0 1 {name=p9 lab=BL}
-C {lab_pin.sym} 180 0 0 0 {name=p10 lab=WL}
-C {lab_pin.sym} 220 30 0 1 {name=p11 lab=OUT}
-C {lab_pin.sym} 220 0 0 1 {name=p12 lab=VSS}
-C {ipin.sym} -200 -140 0 0 {name=p13 lab=WL}
-C {iopin.sym} -200 -120 0 0 {name=p14 lab=BL}
-C {ipin.sym} -200 -100 0 0 {name=p15 lab=IN}
-C {iopin.sym} -200 -80 0 0 {name=p16 lab=OUT}
-C {iopin.sym} -200 -60 0 0 {name=p17 lab=VDDC}
-C {iopin.sym} -200 -40 0 0 {name=p18 lab=VSS}
+T {ST8T plain half} -160 -280 0 0 0.4 0.4 {}
+T {PR = 1: P1 = NA, weak for writes} 80 -120 0 0 0.2 0.2 {}
+T {CR = 2: N1 = 2 x NA, sets the read SNM} 80 90 0 0 0.2 0.2 {}
+T {access, sets the read current} 390 -80 0 0 0.2 0.2 {}
+N -160 -190 360 -190 {lab=WL}
+N 360 -190 360 -40 {lab=WL}
+N -160 -150 20 -150 {lab=VDDC}
+N 20 -150 60 -150 {lab=VDDC}
+N 20 -150 20 -110 {lab=VDDC}
+N 20 -80 60 -80 {lab=VDDC}
+N 60 -150 60 -80 {lab=VDDC}
+N -20 -80 -60 -80 {lab=IN}
+N -60 -80 -60 0 {lab=IN}
+N -60 0 -60 80 {lab=IN}
+N -60 80 -20 80 {lab=IN}
+N -160 0 -60 0 {lab=IN}
+N 20 -50 20 0 {lab=OUT}
+N 20 0 20 50 {lab=OUT}
+N 20 0 140 0 {lab=OUT}
+N 140 0 330 0 {lab=OUT}
+N 140 0 140 40 {lab=OUT}
+N 390 0 460 0 {lab=BL}
+N 20 110 20 150 {lab=VSS}
+N 20 80 60 80 {lab=VSS}
+N 60 80 60 150 {lab=VSS}
+N -160 150 20 150 {lab=VSS}
+N 20 150 60 150 {lab=VSS}
+N 60 150 360 150 {lab=VSS}
+N 360 0 360 150 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=P1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=N1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -20 1 0 {name=NA l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} -160 -190 0 0 {name=p1 lab=WL}
+C {iopin.sym} 460 0 0 0 {name=p2 lab=BL}
+C {ipin.sym} -160 0 0 0 {name=p3 lab=IN}
+C {iopin.sym} 140 40 0 0 {name=p4 lab=OUT}
+C {iopin.sym} -160 -150 0 1 {name=p5 lab=VDDC}
+C {iopin.sym} -160 150 0 1 {name=p6 lab=VSS}
