@@ -213,7 +213,7 @@ proc array::draw {y0} {
         } else {
             getcell st8t_cell v child 0 0 parent 0um [um [expr {$base + ($row + 1) * $height}]]
         }
-        identify cell$row
+        identify xcell$row
     }
 
     # run the straps and bit lines over the whole height
