@@ -45,7 +45,7 @@ Xctrl acc rd wr sae pch_b wlen wden dl_in vdd 0 ctrl
 Xdec aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 Xdl dl_in trim0 trim1 trim2 sae vdd 0 delay_line
 
-* word-line load: 32 access gates, half over a node at 0, half at 1; 16 x 0.5 fF of wire
+* word-line load: 32 access gates, half over a node at 0, half at 1; 80 um of wire
 .subckt word_line_load wl vdd vss
 XM0 vss wl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM1 vss wl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -79,7 +79,7 @@ XM28 vdd wl vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM29 vdd wl vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM30 vdd wl vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM31 vdd wl vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XCw wl vss cparasitic C=8f
+XCw wl vss cparasitic C=13.6f
 .ends
 XLwl0 wl0 vdd 0 word_line_load
 XLwl1 wl1 vdd 0 word_line_load
@@ -128,10 +128,10 @@ XLc12 pch_b wden sae vdd 0 column_load
 XLc13 pch_b wden sae vdd 0 column_load
 XLc14 pch_b wden sae vdd 0 column_load
 XLc15 pch_b wden sae vdd 0 column_load
-* 50 um runs across the columns; WLEN runs 40 um along the decoder
-XCpch pch_b 0 cparasitic C=8.5f
-XCwden wden 0 cparasitic C=8.5f
-XCsae sae 0 cparasitic C=8.5f
+* 80 um runs across the columns; WLEN runs 40 um along the decoder
+XCpch pch_b 0 cparasitic C=13.6f
+XCwden wden 0 cparasitic C=13.6f
+XCsae sae 0 cparasitic C=13.6f
 XCwlen wlen 0 cparasitic C=6.8f
 
 .control

@@ -25,9 +25,9 @@ for {set row 0} {$row < $words} {incr row} {
 }
 puts $out "Xwrite WDEN D BL BLB VDD VSS write_driver"
 puts $out "Xsense SAE BL BLB Q VDD VSS sense_amp"
-puts $out "* bit-line wire: $words cells of 2.5 um at 0.17 fF/um"
-puts $out "XCBL BL VSS cparasitic C=[format %.2f [expr {$words * 2.5 * 0.17}]]f"
-puts $out "XCBLB BLB VSS cparasitic C=[format %.2f [expr {$words * 2.5 * 0.17}]]f"
+puts $out "* bit-line wire: $words cells of 3.1 um and the periphery, 65 um at 0.17 fF/um"
+puts $out "XCBL BL VSS cparasitic C=[format %.2f [expr {65 * 0.17}]]f"
+puts $out "XCBLB BLB VSS cparasitic C=[format %.2f [expr {65 * 0.17}]]f"
 puts $out ".ends column"
 close $out
 
@@ -38,9 +38,9 @@ puts $out ".subckt array [series WL $words] PCH_B WDEN [series D $bits] SAE [ser
 for {set column 0} {$column < $bits} {incr column} {
     puts $out "Xcol$column [series WL $words] PCH_B WDEN D$column SAE Q$column VDDC VDD VSS column"
 }
-puts $out "* word-line wire: $bits cells of 3.0 um at 0.17 fF/um"
+puts $out "* word-line wire: $bits cells of 5.0 um at 0.17 fF/um"
 for {set row 0} {$row < $words} {incr row} {
-    puts $out "XCWL$row WL$row VSS cparasitic C=[format %.2f [expr {$bits * 3.0 * 0.17}]]f"
+    puts $out "XCWL$row WL$row VSS cparasitic C=[format %.2f [expr {$bits * 5.0 * 0.17}]]f"
 }
 puts $out ".ends array"
 close $out
