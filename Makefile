@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS_SP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 export PDK_ROOT PDK
 export TMPDIR ?= /tmp
@@ -12,8 +13,10 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
-.PHONY: all netlists schematics periph-plots seq cosim levels test checker march clean
-all: netlists seq cosim levels
+COLUMN_LEAVES := st8t_half_plain st8t_half_st precharge_eq write_driver sense_amp
+
+.PHONY: all netlists schematics periph-plots seq cosim levels layout rules test checker march clean
+all: netlists seq cosim levels layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,22 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no live .subckt"; rm -f $@; exit 1; }
+
+# the column's schematic for LVS: its level, the cell and the five leaves, no wire loads
+$(BUILD)/netlist/column_full.spice: spice/column.sp spice/st8t_cell.sp $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(COLUMN_LEAVES)))
+	cat $^ > $@
+
+# the drawn column: GDS for signoff, a flat copy for the rule script
+layout: $(BUILD)/layout/column.gds $(BUILD)/netlist/column_full.spice
+$(BUILD)/layout/column.gds: layout/column.tcl layout/array.tcl layout/periphery.tcl
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/column.tcl) > column.log 2>&1 </dev/null; \
+	  status=$$?; grep '^column:' column.log; \
+	  grep -q '^column: column.gds and column_flat.mag written' column.log || { tail -20 column.log; exit 1; }; exit $$status
+
+# two kit rules measured on the drawn column by the project's own script
+rules: layout
+	tclsh layout/rules.tcl $(BUILD)/layout/column_flat.mag
 
 # regular leaves typed out by a script
 schematics:
@@ -58,9 +77,10 @@ levels:
 	@mkdir -p $(BUILD)/trim
 	tclsh scripts/write_codes.tcl trim/codes.csv $(BUILD)/trim/codes.sp
 
-# project tests: tester, trim-code writer, sequencer netlister
+# project tests: tester, trim-code writer, sequencer netlister, rule script; then the rules on the column
 test: all
 	tclsh tests/run.tcl
+	$(MAKE) rules
 
 # main job: checkerboard and inverse on the whole macro at typical, each word read printed
 checker: all

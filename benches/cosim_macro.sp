@@ -3,8 +3,8 @@
 
 * levels of the macro core
 .include $ROOT/spice/clinch_core.sp
-.include $ROOT/spice/array.sp
-.include $ROOT/spice/column.sp
+.include $ROOT/spice/array_est.sp
+.include $ROOT/spice/column_est.sp
 .include $ROOT/spice/st8t_cell.sp
 
 * supply and pins

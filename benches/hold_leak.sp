@@ -18,6 +18,9 @@ VA2 a2_src 0 pulse(0 {vdd} 40n 50p 50p 39.95n 80n 2)
 VA3 a3_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n 1)
 VD d_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n 9)
 .include $ROOT/benches/macro_pins.sp
+.include $ROOT/spice/array_est.sp
+.include $ROOT/spice/column_est.sp
+.include $ROOT/spice/st8t_cell.sp
 
 .include $ROOT/benches/power_up_macro.sp
 .csparam vsup = {vdd}

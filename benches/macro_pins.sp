@@ -1,12 +1,9 @@
 * macro pins: buffered drive, own supply for the macro, loaded outputs
 * A bench defines VDD, VCLK, VRST, VEN, VWE, VA0 to VA3, VD and .param trim_use.
 
-* levels of the macro
+* levels of the macro above the array, which the bench includes
 .include $ROOT/spice/clinch_array.sp
 .include $ROOT/spice/clinch_core.sp
-.include $ROOT/spice/array.sp
-.include $ROOT/spice/column.sp
-.include $ROOT/spice/st8t_cell.sp
 .include $ROOT/build/seq/seq.sp
 
 * macro supply, apart from the bench's buffers and loads

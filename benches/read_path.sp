@@ -16,8 +16,9 @@ VA2 a2_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 VA3 a3_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 .include $ROOT/benches/macro_pins.sp
+.include $ROOT/spice/array.sp
 
-.include $ROOT/benches/power_up_macro.sp
+.include $ROOT/benches/power_up_drawn.sp
 .csparam vsup = {vdd}
 .control
 save clk xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

@@ -16,6 +16,9 @@ VA2 a2_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n)
 VA3 a3_src 0 pulse(0 {vdd} 160n 50p 50p 159.95n 320n)
 VD d_src 0 pulse({vdd} 0 20n 50p 50p 19.95n 40n)
 .include $ROOT/benches/macro_pins.sp
+.include $ROOT/spice/array_est.sp
+.include $ROOT/spice/column_est.sp
+.include $ROOT/spice/st8t_cell.sp
 
 .include $ROOT/benches/power_up_macro.sp
 .control

@@ -19,7 +19,7 @@ for {set row 0} {$row < 16} {incr row} { lappend order WL$row }
 lappend order PCH_B WDEN D SAE Q VDDC VDD VSS
 set index 1
 foreach name $order {
-    if {[catch {findlabel $name; port make $index} message]} {
+    if {[catch {findlabel $name; port $name make $index} message]} {
         puts "column: no port label $name ($message)"
         quit -noprompt
         exit 1

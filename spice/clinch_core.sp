@@ -18,8 +18,5 @@ Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 SAE
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDD VSS array
 
-* control wires across the 16 columns, 80 um each at 0.17 fF/um
-XCSAE SAE VSS cparasitic C=13.6f
-XCPCH PCH_B VSS cparasitic C=13.6f
-XCWDEN WDEN VSS cparasitic C=13.6f
+* The array carries its own word-line and control wiring: drawn and extracted, or estimated.
 .ends clinch_core
