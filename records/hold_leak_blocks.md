@@ -16,8 +16,11 @@ with `signoff sim signoff/clinch.toml hold_leak`).
 | columns (precharge, write driver, sense amplifier) | 1810.2 | 1839.0 |
 | macro | 9775.7 (38.2 nA per bit) | 10384 (40.6 nA per bit) |
 
-The run without the read is the same copy with the enable pin dropped at 160 ns, one cycle
-earlier, so the last cycle is a write and the output latches are never set by a read.
+The run without the read is the review case R6 on the same supplies: the output latches
+start at mid-rail and the enable pin drops at 160 ns, one cycle earlier, so the last cycle is
+a write and no read sets the latches (tests/review/r6_latch_midrail_noread.patch with the
+block supplies added, run the same day on the tree before the word-line and control loads
+moved into the array level, which leakage does not see).
 
 ## Earlier figures
 
