@@ -191,3 +191,72 @@ proc periphery::precharge_eq {} {
     popstack
     return $height
 }
+
+# write_driver: data inverter over two pull-down stacks
+proc periphery::write_driver {} {
+    set height 7.4
+    open write_driver
+    frame $height {VSS VDD}
+    rail VSS 0.65
+    rail VSS 4.05
+    rail VDD 6.05
+    rect nwell 0 4.6 5.0 6.6
+
+    # pull-down stacks in one diffusion: BL, DB, NBL, WDEN, VSS, WDEN, NBLB, D, BLB
+    set pull [device nmos 1.0 0.13 topc 1 botc 0]
+    set data_bl [put $pull 1.735 1.8]
+    put $pull 2.245 1.8
+    put $pull 2.755 1.8
+    set data_blb [put $pull 3.265 1.8]
+
+    # bit lines and the shared source
+    lassign [dict get $data_bl a] x1 y1 x2 y2
+    rect metal1 0.30 $y1 [expr {$x2 + 0.05}] $y2
+    via 1 0.5 1.8
+    lassign [dict get $data_blb b] x1 y1 x2 y2
+    rect metal1 [expr {$x1 - 0.05}] $y1 4.70 $y2
+    via 1 4.5 1.8
+    rect metal1 2.37 0.65 2.63 1.5
+
+    # enable gates to WDEN
+    rect metal1 2.115 2.44 2.885 2.60
+    stack 2.5 2.64 3
+    rect metal3 0 2.44 5.0 2.84
+
+    # data inverter
+    set inverter_n [put [device nmos 0.3 0.13 topc 0 botc 1] 3.265 3.4]
+    set inverter_p [put [device pmos 0.5 0.13 topc 0 botc 1] 3.0 5.2]
+
+    # D: track on metal2, stack gate, inverter gates
+    rect metal2 3.8 0 4.0 4.93
+    rect metal1 3.135 2.44 3.395 3.11
+    rect metal1 3.135 2.60 4.1 2.90
+    via 1 3.9 2.75
+    rect metal1 2.87 4.65 4.1 4.81
+    via 1 3.9 4.73
+
+    # DB: inverter drains to the BL stack gate
+    rect metal1 1.605 2.44 1.865 3.48
+    lassign [dict get $inverter_n a] x1 y1 x2 y2
+    rect metal1 1.605 $y1 [expr {$x2 + 0.05}] $y2
+    via 1 2.0 3.40
+    rect metal2 1.9 3.40 2.1 5.2
+    via 1 2.0 5.2
+    lassign [dict get $inverter_p a] x1 y1 x2 y2
+    rect metal1 1.8 $y1 [expr {$x2 + 0.05}] $y2
+
+    # inverter sources to the rails
+    lassign [dict get $inverter_n b] x1 y1 x2 y2
+    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] 4.05
+    lassign [dict get $inverter_p b] x1 y1 x2 y2
+    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] 6.05
+
+    name WDEN metal3 0 2.44 5.0 2.84
+    name D metal2 3.8 0 4.0 4.93
+    name BL metal2 0.35 0 0.65 $height
+    name BLB metal2 4.35 0 4.65 $height
+    name VDD metal4 2.25 0 2.75 $height
+    name VSS metal4 1.10 0 1.60 $height
+    popstack
+    return $height
+}
