@@ -103,6 +103,82 @@ proc periphery::put {geometry x y {orient 0}} {
     return $shapes
 }
 
+# Compact via between metal LEVEL and LEVEL+1, endcaps along y (v) or x (h)
+proc periphery::cut {level x y {dir v}} {
+    set lower [lindex {metal1 metal2 metal3} [expr {$level - 1}]]
+    set upper [lindex {metal2 metal3 metal4} [expr {$level - 1}]]
+    set long 0.15
+    set narrow [expr {$level == 1 ? 0.11 : 0.105}]
+    if {$dir eq "v"} {
+        rect $lower [expr {$x - $narrow}] [expr {$y - $long}] [expr {$x + $narrow}] [expr {$y + $long}]
+        rect $upper [expr {$x - 0.1}] [expr {$y - $long}] [expr {$x + 0.1}] [expr {$y + $long}]
+    } else {
+        rect $lower [expr {$x - $long}] [expr {$y - $narrow}] [expr {$x + $long}] [expr {$y + $narrow}]
+        rect $upper [expr {$x - $long}] [expr {$y - 0.1}] [expr {$x + $long}] [expr {$y + 0.1}]
+    }
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Landing pad of minimum area on a metal between two vias
+proc periphery::pad {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Place devices that share one diffusion run along x
+# Items alternate region lengths and device specs {name w l contact}; a shared
+# region is 0.38 um (one contact row) or at least 0.72 um (two rows, filled between).
+proc periphery::run {kind y x items} {
+    set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
+    set shapes [dict create]
+    set regions {}
+    set widths {}
+    set edge $x
+    foreach item $items {
+        if {[llength $item] == 1} {
+            lappend regions [list $edge [expr {$edge + $item}]]
+            set edge [expr {$edge + $item}]
+            continue
+        }
+        lassign $item name w l contact
+        set flags [dict get {top {topc 1 botc 0} bot {topc 0 botc 1} none {topc 0 botc 0}} $contact]
+        set device [device $kind $w $l {*}$flags]
+        dict set shapes $name [put $device [expr {$edge + $l / 2.0}] $y]
+        lappend widths $w
+        set edge [expr {$edge + $l}]
+    }
+
+    # stretched ends and wide shared regions; two contact rows closer than
+    # 0.18 um of metal are joined into one
+    set last [expr {[llength $regions] - 1}]
+    set names [lmap item $items {expr {[llength $item] > 1 ? [lindex $item 0] : [continue]}}]
+    for {set index 0} {$index <= $last} {incr index} {
+        lassign [lindex $regions $index] left right
+        if {$index == 0} {
+            set w [lindex $widths 0]
+        } elseif {$index == $last} {
+            set w [lindex $widths end]
+        } else {
+            set w [expr {min([lindex $widths [expr {$index - 1}]], [lindex $widths $index])}]
+            set length [expr {$right - $left}]
+            if {$length > 0.5 && $length < 0.8} {
+                lassign [dict get $shapes [lindex $names [expr {$index - 1}]] b] x1 y1 - y2
+                lassign [dict get $shapes [lindex $names $index] a] - - x2 -
+                set half [expr {$w / 2.0 - 0.07}]
+                rect metal1 [expr {$x1 - 0.05}] [expr {$y - $half}] [expr {$x2 + 0.05}] [expr {$y + $half}]
+            }
+        }
+        rect $diffusion $left [expr {$y - $w / 2.0}] $right [expr {$y + $w / 2.0}]
+    }
+    dict set shapes regions $regions
+    return $shapes
+}
+
+# Half-width poly dummies at the column edges; two columns abut into full gates
+proc periphery::dummies {l y1 y2} {
+    rect poly 0 $y1 [expr {$l / 2.0}] $y2
+    rect poly [expr {5.0 - $l / 2.0}] $y1 5.0 $y2
+}
+
 # Label a net on a box of metal
 proc periphery::name {net layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -120,16 +196,33 @@ proc periphery::frame {height straps} {
 }
 
 # Draw a supply rail with its well or substrate ties
-proc periphery::rail {net y} {
+proc periphery::rail {net y {x ""}} {
     rect metal1 0 [expr {$y - 0.2}] 5.0 [expr {$y + 0.2}]
     if {$net eq "VDD"} {
         rect nsd 0.4 [expr {$y - 0.17}] 4.6 [expr {$y + 0.17}]
         rect nsc 0.5 [expr {$y - 0.08}] 4.5 [expr {$y + 0.08}]
-        stack 2.5 $y 4
     } else {
         rect psd 0.4 [expr {$y - 0.17}] 4.6 [expr {$y + 0.17}]
         rect psc 0.5 [expr {$y - 0.08}] 4.5 [expr {$y + 0.08}]
-        stack 1.35 $y 4
+    }
+    if {$x eq ""} {
+        stack [dict get {VSS 1.35 VDD 2.5} $net] $y 4
+    } else {
+        tower $x $y 1 4
+    }
+}
+
+# Narrow via stack from metal LOW to metal HIGH; pads 0.2 um wide and long enough in y
+proc periphery::tower {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        set upper [lindex {metal2 metal3 metal4} [expr {$level - 1}]]
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$level < 3} {
+            rect $upper [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+        }
+    }
+    if {$low == 1} {
+        rect metal1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
     }
 }
 
@@ -253,6 +346,329 @@ proc periphery::write_driver {} {
 
     name WDEN metal3 0 2.44 5.0 2.84
     name D metal2 3.8 0 4.0 4.93
+    name BL metal2 0.35 0 0.65 $height
+    name BLB metal2 4.35 0 4.65 $height
+    name VDD metal4 2.25 0 2.75 $height
+    name VSS metal4 1.10 0 1.60 $height
+    popstack
+    return $height
+}
+
+
+# Centre x of a box
+proc periphery::cx {b} {
+    lassign $b x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# Contact strip of a placed device, side a (left) or b (right)
+proc periphery::strip {row device side} {
+    return [dict get $row $device $side]
+}
+
+# Gate contact of a placed device
+proc periphery::gate {row device} {
+    return [dict get $row $device pc]
+}
+
+# Metal1 over a gate contact, stretched in y from y1 to y2
+proc periphery::post {row device y1 y2} {
+    lassign [gate $row $device] x1 - x2 -
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Metal1 from a contact strip down or up to a rail edge
+proc periphery::drop {row device side y} {
+    lassign [strip $row $device $side] x1 y1 x2 y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {min($y, $y1)}] [expr {$x2 + 0.05}] [expr {max($y, $y2)}]
+}
+
+# Centre x of a box
+proc periphery::cx {b} {
+    lassign $b x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# Metal1 from a contact strip of a placed device to a rail edge at y
+proc periphery::drop {row device side y} {
+    lassign [dict get $row $device $side] x1 y1 x2 y2
+    rect metal1 [expr {$x1 - 0.05}] [expr {min($y, $y1)}] [expr {$x2 + 0.05}] [expr {max($y, $y2)}]
+}
+
+# Gate contact on poly at x y, with its poly and Metal1 pads
+proc periphery::polypad {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+}
+
+# Poly from the top of a lower gate to the bottom of an upper gate
+proc periphery::bridge {lower upper} {
+    lassign [dict get $lower chan] x1 - x2 y1
+    lassign [dict get $upper chan] - y2 - -
+    rect poly $x1 $y1 $x2 $y2
+}
+
+# sense_amp: StrongARM latch, SR latch and output buffer
+proc periphery::sense_amp {} {
+    set height 15.75
+    open sense_amp
+    frame $height {VSS VDD}
+
+    # rails: VDD shared with the write driver below, VSS, VDD at the top
+    rail VDD 0
+    rail VSS 5.15 1.3
+    rail VDD 15.3
+    rect nwell 0 -0.45 5.0 2.81
+    rect nwell 0 11.8 5.0 15.75
+
+    # SR latch: NAND pull-ups and output pull-up, pull-downs above them
+    set sp [run pmos 1.5 0.15 {0.34 {SI 0.7 0.13 none} 0.72 {SF 0.5 0.13 none} 0.89
+        {RF 0.5 0.13 none} 0.72 {RI 0.7 0.13 none} 0.34}]
+    set op [run pmos 1.5 3.89 {0.34 {OP 2 0.13 none} 0.34}]
+    set ns [run nmos 4.1 0.15 {0.34 {SI 1 0.13 none} 0.72 {SF 1 0.13 none} 0.34}]
+    set nr [run nmos 4.1 2.02 {0.34 {RF 1 0.13 none} 0.72 {RI 1 0.13 none} 0.34}]
+    set on [run nmos 4.1 3.89 {0.34 {ON 1 0.13 none} 0.34}]
+    foreach {lower upper device} [list $sp $ns SI $sp $ns SF $sp $nr RF $sp $nr RI] {
+        bridge [dict get $lower $device] [dict get $upper $device]
+    }
+    bridge [dict get $op OP] [dict get $on ON]
+
+    # SR latch supplies
+    drop $sp SI a 0
+    drop $sp SF b 0
+    drop $sp RF a 0
+    drop $sp RI b 0
+    drop $op OP b 0
+    drop $ns SI a 5.15
+    drop $nr RI b 5.15
+    drop $on ON b 5.15
+
+    # HOLD: set output up to the reset feedback gate; its pull-down over Metal2
+    set rf [cx [dict get $sp RF chan]]
+    lassign [dict get $sp SF a] x1
+    rect metal1 0.68 1.32 [expr {$x1 + 0.21}] 1.78
+    rect metal1 [expr {$x1 - 0.05}] 1.6 [expr {$x1 + 0.21}] 2.16
+    rect metal1 [expr {$x1 - 0.05}] 2.0 [expr {$rf + 0.08}] 2.16
+    polypad $rf 2.08
+    set hold [cx [dict get $ns SF b]]
+    cut 1 $hold 2.08 h
+    cut 1 $hold 4.1
+    rect metal2 [expr {$hold - 0.1}] 2.0 [expr {$hold + 0.1}] 4.1
+
+    # HOLD_B: reset output across to the set feedback and output gates
+    set sf [cx [dict get $sp SF chan]]
+    set out [cx [dict get $op OP chan]]
+    polypad $sf 2.85
+    polypad $out 2.85
+    rect metal1 [expr {$sf - 0.08}] 2.77 [expr {$out + 0.08}] 2.93
+    lassign [dict get $sp RI a] x1 - x2 -
+    rect metal1 $x1 1.6 $x2 2.93
+    lassign [dict get $nr RF a] x1 y1 x2 -
+    rect metal1 $x1 2.77 $x2 $y1
+
+    # latch nodes into the SR latch inputs
+    set si [cx [dict get $sp SI chan]]
+    set ri [cx [dict get $sp RI chan]]
+    polypad $si 3.3
+    polypad $ri 3.3
+    rect metal1 [expr {$si - 0.08}] 3.15 1.07 3.45
+    tower 0.96 3.3 1 3
+    rect metal1 [expr {$ri - 0.15}] 3.12 [expr {$ri + 0.15}] 3.48
+    tower $ri 3.3 1 3
+
+    # Q: both output drains, then down to the block edge
+    set q [cx [dict get $op OP a]]
+    cut 1 $q 1.5
+    cut 1 $q 4.1
+    rect metal2 [expr {$q - 0.1}] -0.2 [expr {$q + 0.1}] 4.1
+
+    # tail, two fingers about the axis
+    set tl [run nmos 6.2 1.84 {0.34 {T1 1 0.13 top} 0.38 {T2 1 0.13 top} 0.34}]
+    drop $tl T1 b 5.15
+    lassign [dict get $tl T1 pc] x1 y1
+    lassign [dict get $tl T2 pc] - - x2 y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    cut 1 2.5 $y h
+    rect metal2 2.35 [expr {$y - 0.27}] 2.65 [expr {$y + 0.23}]
+    rect via2 2.4 [expr {$y - 0.1}] 2.6 [expr {$y + 0.1}]
+
+    # input pair ABBA; the MID_BLB middle matches the two MID_BL ends in junction area
+    set pr [run nmos 8.01 0.4 {0.36 {A1 1 0.5 bot} 0.38 {B1 1 0.5 top} 0.72
+        {B2 1 0.5 top} 0.38 {A2 1 0.5 bot} 0.36}]
+    dummies 0.5 7.33 8.69
+
+    # TAIL from the tail drains to the pair sources
+    set tail_l [cx [dict get $tl T1 a]]
+    set tail_r [cx [dict get $tl T2 b]]
+    set pair_l [cx [dict get $pr B1 a]]
+    set pair_r [cx [dict get $pr B2 b]]
+    foreach {x y} [list $tail_l 6.2 $tail_r 6.2 $pair_l 8.01 $pair_r 8.01] {
+        cut 1 $x $y
+    }
+    rect metal2 [expr {$tail_l - 0.1}] 6.2 [expr {$tail_l + 0.1}] 7.56
+    rect metal2 [expr {$tail_r - 0.1}] 6.2 [expr {$tail_r + 0.1}] 7.56
+    rect metal2 [expr {$pair_l - 0.1}] 7.36 [expr {$pair_r + 0.1}] 7.56
+    rect metal2 [expr {$pair_l - 0.1}] 7.36 [expr {$pair_l + 0.1}] 8.01
+    rect metal2 [expr {$pair_r - 0.1}] 7.36 [expr {$pair_r + 0.1}] 8.01
+
+    # BL and BLB onto the pair on equal routes, turned by half a turn about the pair centre
+    lassign [dict get $pr A2 pc] - y1 x2 y2
+    rect metal1 0.39 $y1 $x2 $y2
+    cut 1 0.5 [expr {($y1 + $y2) / 2.0}] h
+    lassign [dict get $pr B1 pc] - y1 - y2
+    rect metal1 [expr {5.0 - $x2}] $y1 4.61 $y2
+    cut 1 4.5 [expr {($y1 + $y2) / 2.0}] h
+
+    # cross-coupled NMOS CDDC, sources outside, LATCH_BLB drains shared in the middle
+    set lc1 [run nmos 10.45 0.28 {0.34 {C1 2 0.4 top} 0.34}]
+    set ld [run nmos 10.45 1.57 {0.34 {D1 2 0.4 top} 0.38 {D2 2 0.4 top} 0.34}]
+    set lc2 [run nmos 10.45 3.64 {0.34 {C2 2 0.4 top} 0.34}]
+    dummies 0.4 9.27 11.63
+
+    # MID_BL: pair ends to latch sources over Metal2, clear of the bit lines, joined under the latch
+    foreach {row device side pair_side x} [list $lc1 C1 a A1 0.96 $lc2 C2 b A2 4.04] {
+        lassign [dict get $pr $pair_side $side] px1 - px2 -
+        rect metal1 [expr {min($px1 - 0.05, $x - 0.11)}] 7.86 [expr {max($px2 + 0.05, $x + 0.11)}] 8.16
+        cut 1 $x 8.01
+        rect metal2 [expr {$x - 0.1}] 8.01 [expr {$x + 0.1}] 9.17
+        cut 1 $x 9.17
+        lassign [dict get $row $device $side] lx1 ly1 lx2 -
+        rect metal1 [expr {min($lx1 - 0.05, $x - 0.11)}] 9.02 [expr {max($lx2 + 0.05, $x + 0.11)}] 9.32
+        rect metal1 [expr {$lx1 - 0.05}] 9.02 [expr {$lx2 + 0.05}] $ly1
+    }
+    rect metal1 0.3 9.02 4.7 9.32
+
+    # MID_BLB: pair middle to the outer drains of the DD pair
+    set mid_l [cx [dict get $ld D1 a]]
+    set mid_r [cx [dict get $ld D2 b]]
+    cut 1 2.5 8.01
+    rect metal2 2.4 8.01 2.6 9.25
+    rect metal2 [expr {$mid_l - 0.1}] 9.05 3.73 9.25
+    rect metal2 3.38 9.0 3.73 9.3
+    rect metal2 [expr {$mid_l - 0.1}] 9.05 [expr {$mid_l + 0.1}] 9.85
+    rect metal2 [expr {$mid_r - 0.1}] 9.05 [expr {$mid_r + 0.1}] 9.85
+    cut 1 $mid_l 9.7
+    cut 1 $mid_r 9.7
+
+    # MID nodes up to the resets on Metal3
+    rect metal2 0.86 8.6 1.53 8.8
+    rect via2 1.28 8.6 1.48 8.8
+    rect metal3 1.28 8.55 1.48 14.72
+    rect via2 3.52 9.05 3.72 9.25
+    rect metal3 3.52 9.0 3.72 14.72
+
+    # cross-coupled PMOS EFFE; long LATCH_BLB ends make up for the shared LATCH_BLB
+    # drain of the NMOS, so both latch nodes carry the same junction capacitance
+    set pe1 [run pmos 13.45 0.24 {0.34 {E1 1 0.25 bot} 0.34}]
+    set pf [run pmos 13.45 1.38 {0.68 {F1 1 0.25 bot} 0.38 {F2 1 0.25 bot} 0.68}]
+    set pe2 [run pmos 13.45 3.83 {0.34 {E2 1 0.25 bot} 0.34}]
+    dummies 0.26 12.77 14.13
+
+    # LATCH_BL: C drains, D gates, F gates and E drains on one Metal1 bar
+    lassign [dict get $ld D1 pc] - y1 - y2
+    rect metal1 1.18 $y1 3.82 $y2
+    rect metal1 1.18 11.38 1.34 $y2
+    rect metal1 3.66 11.38 3.82 $y2
+    foreach device {F1 F2} {
+        lassign [dict get $pf $device pc] x1 - x2 y3
+        rect metal1 $x1 $y1 $x2 $y3
+    }
+    lassign [dict get $pe1 E1 b] - ey1
+    rect metal1 1.18 $y1 1.34 [expr {$ey1 + 0.3}]
+    rect metal1 1.02 [expr {$y2 + 0.18}] 1.34 [expr {$ey1 + 0.3}]
+    rect metal1 3.66 $y1 3.82 [expr {$ey1 + 0.3}]
+    rect metal1 3.66 [expr {$y2 + 0.18}] 3.98 [expr {$ey1 + 0.3}]
+
+    # LATCH_BLB: C and E gates joined, runners to the Metal2 of the drains
+    foreach {lower upper} [list [dict get $lc1 C1] [dict get $pe1 E1] [dict get $lc2 C2] [dict get $pe2 E2]] {
+        lassign [dict get $upper chan] ux1 uy1 ux2 -
+        lassign [dict get $lower chan] lx1 - lx2 ly2
+        rect poly [expr {max($lx1, $ux1)}] $ly2 [expr {min($lx2, $ux2)}] $uy1
+        lassign [dict get $lower pc] - py1 - -
+        lassign [dict get $upper pc] qx1 - qx2 qy2
+        set x [expr {($qx1 + $qx2) / 2.0 + ($qx1 < 2.5 ? 0.035 : -0.035)}]
+        rect metal1 [expr {$x - 0.09}] $py1 [expr {$x + 0.09}] $qy2
+    }
+    rect poly 0.7 12.15 1.65 12.35
+    rect poly 3.35 12.15 4.3 12.35
+    foreach x {1.65 3.35} {
+        polypad $x 12.25
+        rect metal1 [expr {$x - 0.11}] 12.03 [expr {$x + 0.11}] 12.47
+        cut 1 $x 12.25
+    }
+    cut 1 2.5 11.2
+    rect metal2 2.4 11.2 2.6 12.35
+    rect metal2 1.55 12.15 3.45 12.35
+    set blb_l [cx [dict get $pf F1 a]]
+    set blb_r [cx [dict get $pf F2 b]]
+    rect metal2 1.55 12.15 [expr {$blb_l + 0.1}] 12.4
+    rect metal2 [expr {$blb_r - 0.1}] 12.15 3.45 12.4
+    rect metal2 [expr {$blb_l - 0.1}] 12.15 [expr {$blb_l + 0.1}] 13.45
+    rect metal2 [expr {$blb_r - 0.1}] 12.15 [expr {$blb_r + 0.1}] 13.45
+    cut 1 $blb_l 13.45
+    cut 1 $blb_r 13.45
+
+    # latch nodes to Metal3: down to the SR latch, up to the resets
+    lassign [dict get $ld D1 pc] - y1 - y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    cut 1 1.8 $y h
+    rect metal1 1.65 [expr {$y - 0.11}] 2.265 [expr {$y + 0.11}]
+    rect metal2 1.61 [expr {$y - 0.19}] 1.99 [expr {$y + 0.19}]
+    rect via2 1.7 [expr {$y - 0.1}] 1.9 [expr {$y + 0.1}]
+    rect metal3 1.7 3.2 1.9 [expr {$y + 0.19}]
+    rect metal3 0.86 3.2 1.9 3.42
+    rect metal3 1.7 [expr {$y - 0.1}] 2.08 [expr {$y + 0.19}]
+    rect metal3 1.88 [expr {$y - 0.1}] 2.08 14.87
+    rect via2 3.1 12.15 3.3 12.35
+    rect metal3 3.1 3.2 3.3 12.4
+    rect metal3 3.1 3.2 [expr {$ri + 0.1}] 3.42
+    rect metal3 2.92 12.2 3.3 12.4
+    rect metal3 2.92 12.2 3.12 14.87
+
+    # resets, mirrored about the axis, gates below
+    set rl [run pmos 14.57 0.81 {0.34 {R1 0.3 0.13 bot} 0.38 {R2 0.3 0.13 bot} 0.34}]
+    set rr [run pmos 14.57 2.87 {0.34 {R3 0.3 0.13 bot} 0.38 {R4 0.3 0.13 bot} 0.34}]
+    drop $rl R1 b 15.3
+    drop $rr R3 b 15.3
+    foreach {row device side} [list $rl R1 a $rl R2 b $rr R3 a $rr R4 b] {
+        set x [cx [dict get $row $device $side]]
+        rect metal1 [expr {$x - 0.15}] 14.49 [expr {$x + 0.15}] 14.87
+        rect via1 [expr {$x - 0.1}] 14.62 [expr {$x + 0.1}] 14.82
+        if {$x < 1.5 || $x > 3.5} {
+            rect metal2 [expr {$x - 0.1}] 14.36 [expr {$x + 0.1}] 15.08
+        } else {
+            rect metal2 [expr {$x - 0.36}] 14.62 [expr {$x + 0.36}] 14.82
+        }
+        rect via2 [expr {$x - 0.1}] 14.62 [expr {$x + 0.1}] 14.82
+    }
+    rect metal3 0.86 14.52 1.48 14.72
+    rect metal3 0.86 14.52 1.06 14.87
+    rect metal3 3.52 14.52 4.14 14.72
+    rect metal3 3.94 14.52 4.14 14.87
+
+    # P supplies up to the top rail, between the reset groups
+    drop $pe1 E1 a 15.3
+    drop $pf F1 b 15.3
+    drop $pe2 E2 b 15.3
+
+    # SAE: line along the bottom, spine on the axis to the tail and the resets
+    rect metal3 0 0.6 5.0 1.0
+    foreach {row a b} [list $rl R1 R2 $rr R3 R4] {
+        lassign [dict get $row $a pc] x1 y1
+        lassign [dict get $row $b pc] - - x2 y2
+        rect metal1 [expr {min($x1, 2.85)}] $y1 [expr {max($x2, 2.15)}] $y2
+    }
+    set y [expr {($y1 + $y2) / 2.0}]
+    cut 1 2.0 $y h
+    cut 1 3.0 $y h
+    rect metal2 1.85 [expr {$y - 0.1}] 3.15 [expr {$y + 0.1}]
+    rect via2 2.4 [expr {$y - 0.1}] 2.6 [expr {$y + 0.1}]
+    rect metal3 2.4 0.6 2.6 [expr {$y + 0.15}]
+
+    name SAE metal3 0 0.6 5.0 1.0
+    name Q metal2 [expr {$q - 0.1}] -0.2 [expr {$q + 0.1}] 0.4
     name BL metal2 0.35 0 0.65 $height
     name BLB metal2 4.35 0 4.65 $height
     name VDD metal4 2.25 0 2.75 $height
