@@ -285,67 +285,67 @@ proc periphery::precharge_eq {} {
     return $height
 }
 
-# write_driver: data inverter over two pull-down stacks
+# write_driver: two pull-down stacks beside the data inverter
 proc periphery::write_driver {} {
-    set height 7.4
+    set height 3.7
     open write_driver
     frame $height {VSS VDD}
-    rail VSS 0.65
-    rail VSS 4.05
-    rail VDD 6.05
-    rect nwell 0 4.6 5.0 6.6
+
+    # rails: VSS at the column edge, VDD shared with the sense amplifier above
+    rail VSS 0.2
+    rail VDD $height
+    rect nwell 0 2.1 5.0 [expr {$height + 0.45}]
 
     # pull-down stacks in one diffusion: BL, DB, NBL, WDEN, VSS, WDEN, NBLB, D, BLB
-    set pull [device nmos 1.0 0.13 topc 1 botc 0]
-    set data_bl [put $pull 1.735 1.8]
-    put $pull 2.245 1.8
-    put $pull 2.755 1.8
-    set data_blb [put $pull 3.265 1.8]
+    set st [run nmos 1.25 1.47 {0.34 {BLD 1 0.13 top} 0.38 {BLE 1 0.13 top} 0.38
+        {BLBE 1 0.13 top} 0.38 {BLBD 1 0.13 top} 0.34}]
+    drop $st BLE b 0.2
 
-    # bit lines and the shared source
-    lassign [dict get $data_bl a] x1 y1 x2 y2
-    rect metal1 0.30 $y1 [expr {$x2 + 0.05}] $y2
-    via 1 0.5 1.8
-    lassign [dict get $data_blb b] x1 y1 x2 y2
-    rect metal1 [expr {$x1 - 0.05}] $y1 4.70 $y2
-    via 1 4.5 1.8
-    rect metal1 2.37 0.65 2.63 1.5
+    # data inverter, gates joined in poly
+    set in [run nmos 1.25 0.45 {0.34 {INV 0.3 0.13 none} 0.34}]
+    set ip [run pmos 2.92 0.45 {0.34 {INV 0.5 0.13 none} 0.34}]
+    bridge [dict get $in INV] [dict get $ip INV]
+    drop $in INV a 0.2
+    drop $ip INV a $height
 
-    # enable gates to WDEN
-    rect metal1 2.115 2.44 2.885 2.60
-    stack 2.5 2.64 3
-    rect metal3 0 2.44 5.0 2.84
+    # DB: inverter drains to the gate of the BL stack
+    lassign [dict get $in INV b] x1 y1 x2 -
+    lassign [dict get $ip INV b] - - - y2
+    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+    lassign [dict get $st BLD pc] - py1 px2 py2
+    rect metal1 [expr {$x1 - 0.05}] $py1 $px2 $py2
 
-    # data inverter
-    set inverter_n [put [device nmos 0.3 0.13 topc 0 botc 1] 3.265 3.4]
-    set inverter_p [put [device pmos 0.5 0.13 topc 0 botc 1] 3.0 5.2]
+    # D: a poly runner off the inverter gates, Metal2 to the BLB stack gate and the edge
+    rect poly 0.8 2.35 1.6 2.55
+    polypad 1.6 2.45
+    rect metal1 1.44 2.29 1.76 2.61
+    cut 1 1.6 2.45 h
+    set gate [cx [dict get $st BLBD pc]]
+    rect metal2 1.45 2.35 3.7 2.55
+    rect metal2 [expr {$gate - 0.1}] [expr {($py1 + $py2) / 2.0}] [expr {$gate + 0.1}] 2.55
+    cut 1 $gate [expr {($py1 + $py2) / 2.0}] h
+    rect metal1 [expr {$gate - 0.15}] $py1 [expr {$gate + 0.15}] [expr {$py2 + 0.13}]
+    rect metal2 3.5 0 3.7 2.55
 
-    # D: track on metal2, stack gate, inverter gates
-    rect metal2 3.8 0 4.0 4.93
-    rect metal1 3.135 2.44 3.395 3.11
-    rect metal1 3.135 2.60 4.1 2.90
-    via 1 3.9 2.75
-    rect metal1 2.87 4.65 4.1 4.81
-    via 1 3.9 4.73
+    # WDEN: enable gates to the Metal3 line
+    lassign [dict get $st BLE pc] x1
+    lassign [dict get $st BLBE pc] - - x2
+    rect metal1 $x1 $py1 $x2 $py2
+    cut 1 2.4 [expr {($py1 + $py2) / 2.0}] h
+    rect metal2 2.25 1.55 2.55 2.07
+    rect via2 2.3 1.6 2.5 1.8
+    rect metal3 0 1.5 5.0 1.9
 
-    # DB: inverter drains to the BL stack gate
-    rect metal1 1.605 2.44 1.865 3.48
-    lassign [dict get $inverter_n a] x1 y1 x2 y2
-    rect metal1 1.605 $y1 [expr {$x2 + 0.05}] $y2
-    via 1 2.0 3.40
-    rect metal2 1.9 3.40 2.1 5.2
-    via 1 2.0 5.2
-    lassign [dict get $inverter_p a] x1 y1 x2 y2
-    rect metal1 1.8 $y1 [expr {$x2 + 0.05}] $y2
+    # bit-line ends of the stacks
+    set bl [cx [dict get $st BLD a]]
+    cut 1 $bl 1.25
+    rect metal2 0.5 1.15 [expr {$bl + 0.1}] 1.35
+    lassign [dict get $st BLBD b] x1
+    rect metal1 [expr {$x1 - 0.05}] 1.1 4.61 1.4
+    cut 1 4.5 1.25
 
-    # inverter sources to the rails
-    lassign [dict get $inverter_n b] x1 y1 x2 y2
-    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] 4.05
-    lassign [dict get $inverter_p b] x1 y1 x2 y2
-    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] 6.05
-
-    name WDEN metal3 0 2.44 5.0 2.84
-    name D metal2 3.8 0 4.0 4.93
+    name WDEN metal3 0 1.5 5.0 1.9
+    name D metal2 3.5 0 3.7 0.4
     name BL metal2 0.35 0 0.65 $height
     name BLB metal2 4.35 0 4.65 $height
     name VDD metal4 2.25 0 2.75 $height
@@ -353,7 +353,6 @@ proc periphery::write_driver {} {
     popstack
     return $height
 }
-
 
 # Centre x of a box
 proc periphery::cx {b} {
