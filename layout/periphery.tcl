@@ -675,3 +675,61 @@ proc periphery::sense_amp {} {
     popstack
     return $height
 }
+
+# Work in microns on the internal grid, whatever the caller set
+proc periphery::enter {} {
+    variable saved [list [units] [snap]]
+    units microns noprint
+    snap internal
+}
+
+proc periphery::leave {} {
+    variable saved
+    lassign $saved unit grid
+    units {*}$unit
+    snap $grid
+}
+
+# Place a leaf cell with its origin at 0 y
+proc periphery::place {cell y} {
+    box values 0um ${y}um 0um ${y}um
+    getcell $cell 0 child 0 0 parent 0um ${y}um
+}
+
+# Metal shape in the edit cell with a port label on it
+proc periphery::port {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    name $net $layer $x1 $y1 $x2 $y2
+}
+
+# Bottom block: write driver, sense amplifier above it; returns the top edge
+proc periphery::draw_bottom {y0} {
+    enter
+    set driver [write_driver]
+    set amplifier [sense_amp]
+    place write_driver $y0
+    set y1 [expr {$y0 + $driver}]
+    place sense_amp $y1
+    set top [expr {$y1 + $amplifier}]
+
+    # Q passes the write driver on Metal2 to the column edge
+    port Q metal2 3.94 $y0 4.14 [expr {$y1 + 0.2}]
+    port D metal2 3.5 $y0 3.7 [expr {$y0 + 0.4}]
+    port WDEN metal3 0 [expr {$y0 + 1.5}] 5.0 [expr {$y0 + 1.9}]
+    port SAE metal3 0 [expr {$y1 + 0.6}] 5.0 [expr {$y1 + 1.0}]
+    port VDD metal4 2.25 $y0 2.75 $top
+    leave
+    return $top
+}
+
+# Top block: precharge and equaliser; returns the top edge
+proc periphery::draw_top {y0} {
+    enter
+    set height [precharge_eq]
+    place precharge_eq $y0
+    set top [expr {$y0 + $height}]
+    port PCH_B metal3 0 [expr {$y0 + 1.74}] 5.0 [expr {$y0 + 2.14}]
+    port VDD metal4 2.25 $y0 2.75 $top
+    leave
+    return $top
+}
