@@ -5,16 +5,10 @@ namespace eval periphery {
     variable devices {}
 }
 
-# Paint one rectangle in um
+# Paint a rectangle in um
 proc periphery::rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
-}
-
-# Grow a box by dx and dy
-proc periphery::grow {b dx dy} {
-    lassign $b x1 y1 x2 y2
-    return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 proc periphery::center {b} {
@@ -22,7 +16,7 @@ proc periphery::center {b} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# Paint a square pad and via of one level at a point
+# Paint a via with square pads
 proc periphery::via {level x y} {
     set lower [lindex {metal1 metal2 metal3} [expr {$level - 1}]]
     set upper [lindex {metal2 metal3 metal4} [expr {$level - 1}]]
@@ -31,7 +25,7 @@ proc periphery::via {level x y} {
     rect via$level [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Stack vias from metal1 up to a given metal
+# Stack vias from Metal1 up
 proc periphery::stack {x y top} {
     for {set level 1} {$level < $top} {incr level} {
         via $level $x $y
@@ -64,7 +58,7 @@ proc periphery::device {kind w l args} {
     return $geometry
 }
 
-# Map a local point through an orientation
+# Turn a point
 proc periphery::turn {orient x y} {
     switch -- $orient {
         0 { return [list $x $y] }
@@ -84,7 +78,7 @@ proc periphery::turnbox {orient b ox oy} {
         [expr {max($ax, $bx) + $ox}] [expr {max($ay, $by) + $oy}]]
 }
 
-# Place a device with its channel centred at x y; return its shapes
+# Place a device by its channel centre
 proc periphery::put {geometry x y {orient 0}} {
     lassign [center [turnbox $orient [dict get $geometry chan] 0 0]] cx cy
     set ox [expr {$x - $cx}]
@@ -103,7 +97,7 @@ proc periphery::put {geometry x y {orient 0}} {
     return $shapes
 }
 
-# Compact via between metal LEVEL and LEVEL+1, endcaps along y (v) or x (h)
+# Paint a compact via, endcaps along y or x
 proc periphery::cut {level x y {dir v}} {
     set lower [lindex {metal1 metal2 metal3} [expr {$level - 1}]]
     set upper [lindex {metal2 metal3 metal4} [expr {$level - 1}]]
@@ -119,14 +113,9 @@ proc periphery::cut {level x y {dir v}} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Landing pad of minimum area on a metal between two vias
-proc periphery::pad {layer x y} {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Place devices that share one diffusion run along x
-# Items alternate region lengths and device specs {name w l contact}; a shared
-# region is 0.38 um (one contact row) or at least 0.72 um (two rows, filled between).
+# Place devices that share one diffusion run
+# A shared region must be 0.38 um, where the two devices' contact rows coincide,
+# or at least 0.72 um, where they stand apart; between the two the cuts would overlap.
 proc periphery::run {kind y x items} {
     set diffusion [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
     set shapes [dict create]
@@ -147,8 +136,8 @@ proc periphery::run {kind y x items} {
         set edge [expr {$edge + $l}]
     }
 
-    # stretched ends and wide shared regions; two contact rows closer than
-    # 0.18 um of metal are joined into one
+    # Fill stretched and wide regions
+    # Two contact rows 0.18 um apart leave their Metal1 too close, so it is joined.
     set last [expr {[llength $regions] - 1}]
     set names [lmap item $items {expr {[llength $item] > 1 ? [lindex $item 0] : [continue]}}]
     for {set index 0} {$index <= $last} {incr index} {
@@ -173,19 +162,21 @@ proc periphery::run {kind y x items} {
     return $shapes
 }
 
-# Half-width poly dummies at the column edges; two columns abut into full gates
+# Paint half dummies at the column edges
+# Each column holds half of every end dummy, at least 0.13 um, so that the
+# dummies of two abutted columns form one gate of the row's length.
 proc periphery::dummies {l y1 y2} {
     rect poly 0 $y1 [expr {$l / 2.0}] $y2
     rect poly [expr {5.0 - $l / 2.0}] $y1 5.0 $y2
 }
 
-# Label a net on a box of metal
+# Label a net on metal
 proc periphery::name {net layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $net c $layer
 }
 
-# Draw the parts shared by every leaf: bit lines and supply straps
+# Draw the bit lines and supply straps
 proc periphery::frame {height straps} {
     rect metal2 0.35 0 0.65 $height
     rect metal2 4.35 0 4.65 $height
@@ -195,7 +186,7 @@ proc periphery::frame {height straps} {
     }
 }
 
-# Draw a supply rail with its well or substrate ties
+# Draw a rail with its ties
 proc periphery::rail {net y {x ""}} {
     rect metal1 0 [expr {$y - 0.2}] 5.0 [expr {$y + 0.2}]
     if {$net eq "VDD"} {
@@ -212,7 +203,7 @@ proc periphery::rail {net y {x ""}} {
     }
 }
 
-# Narrow via stack from metal LOW to metal HIGH; pads 0.2 um wide and long enough in y
+# Stack narrow vias, pads 0.2 um wide
 proc periphery::tower {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         set upper [lindex {metal2 metal3 metal4} [expr {$level - 1}]]
@@ -226,7 +217,7 @@ proc periphery::tower {x y low high} {
     }
 }
 
-# Open a leaf cell for drawing
+# Open a leaf cell
 proc periphery::open {cell} {
     if {[cellname list exists $cell] ne "0"} {
         cellname delete $cell
@@ -235,25 +226,25 @@ proc periphery::open {cell} {
     pushstack $cell
 }
 
-# precharge_eq: pull-ups and equaliser under PCH_B
+# Draw precharge_eq
 proc periphery::precharge_eq {} {
     set height 4.5
     open precharge_eq
     frame $height {VDD}
 
-    # pull-ups with the gate contact below, equaliser with it above
+    # Place the pull-ups and equaliser
     set pull [device pmos 0.6 0.13 topc 0 botc 1]
     set equal [device pmos 0.4 0.13 topc 1 botc 0]
     set bl [put $pull 1.2 2.34]
     set blb [put $pull 3.8 2.34]
     set eq [put $equal 2.5 1.4]
 
-    # gate bar and its stack to PCH_B
+    # Join the gates to PCH_B
     rect metal1 1.07 1.74 3.93 1.90
     stack 2.5 1.94 3
     rect metal3 0 1.74 5.0 2.14
 
-    # bit-line ends of the pull-ups
+    # Tie the pull-ups to the bit lines
     lassign [dict get $bl a] x1 y1 x2 y2
     rect metal1 0.30 $y1 [expr {$x2 + 0.05}] $y2
     via 1 0.5 2.34
@@ -261,7 +252,7 @@ proc periphery::precharge_eq {} {
     rect metal1 [expr {$x1 - 0.05}] $y1 4.70 $y2
     via 1 4.5 2.34
 
-    # equaliser across the bit lines
+    # Tie the equaliser across
     lassign [dict get $eq a] x1 y1 x2 y2
     rect metal1 0.30 $y1 [expr {$x2 + 0.05}] $y2
     via 1 0.5 1.33
@@ -269,7 +260,7 @@ proc periphery::precharge_eq {} {
     rect metal1 [expr {$x1 - 0.05}] $y1 4.70 $y2
     via 1 4.5 1.33
 
-    # sources up to the VDD rail
+    # Take the sources to VDD
     rail VDD 3.18
     foreach side [list [dict get $bl b] [dict get $blb a]] {
         lassign $side x1 y1 x2 y2
@@ -285,37 +276,40 @@ proc periphery::precharge_eq {} {
     return $height
 }
 
-# write_driver: two pull-down stacks beside the data inverter
+# Draw write_driver
 proc periphery::write_driver {} {
     set height 3.7
     open write_driver
     frame $height {VSS VDD}
 
-    # rails: VSS at the column edge, VDD shared with the sense amplifier above
+    # Lay the rails
+    # The VDD rail straddles the top edge; the sense amplifier draws the same one.
     rail VSS 0.2
     rail VDD $height
     rect nwell 0 2.1 5.0 [expr {$height + 0.45}]
 
-    # pull-down stacks in one diffusion: BL, DB, NBL, WDEN, VSS, WDEN, NBLB, D, BLB
+    # Place the pull-down stacks
     set st [run nmos 1.25 1.47 {0.34 {BLD 1 0.13 top} 0.38 {BLE 1 0.13 top} 0.38
         {BLBE 1 0.13 top} 0.38 {BLBD 1 0.13 top} 0.34}]
     drop $st BLE b 0.2
 
-    # data inverter, gates joined in poly
+    # Place the data inverter
     set in [run nmos 1.25 0.45 {0.34 {INV 0.3 0.13 none} 0.34}]
     set ip [run pmos 2.92 0.45 {0.34 {INV 0.5 0.13 none} 0.34}]
     bridge [dict get $in INV] [dict get $ip INV]
     drop $in INV a 0.2
     drop $ip INV a $height
 
-    # DB: inverter drains to the gate of the BL stack
+    # Route DB
     lassign [dict get $in INV b] x1 y1 x2 -
     lassign [dict get $ip INV b] - - - y2
     rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
     lassign [dict get $st BLD pc] - py1 px2 py2
     rect metal1 [expr {$x1 - 0.05}] $py1 $px2 $py2
 
-    # D: a poly runner off the inverter gates, Metal2 to the BLB stack gate and the edge
+    # Route D
+    # The inverter's gate is contacted on a poly runner; beside a 0.13 um gate a contact
+    # would sit 0.05 um from its own drain's Metal1.
     rect poly 0.8 2.35 1.6 2.55
     polypad 1.6 2.45
     rect metal1 1.44 2.29 1.76 2.61
@@ -327,7 +321,7 @@ proc periphery::write_driver {} {
     rect metal1 [expr {$gate - 0.15}] $py1 [expr {$gate + 0.15}] [expr {$py2 + 0.13}]
     rect metal2 3.5 0 3.7 2.55
 
-    # WDEN: enable gates to the Metal3 line
+    # Route WDEN
     lassign [dict get $st BLE pc] x1
     lassign [dict get $st BLBE pc] - - x2
     rect metal1 $x1 $py1 $x2 $py2
@@ -336,7 +330,7 @@ proc periphery::write_driver {} {
     rect via2 2.3 1.6 2.5 1.8
     rect metal3 0 1.5 5.0 1.9
 
-    # bit-line ends of the stacks
+    # Tie the stacks to the bit lines
     set bl [cx [dict get $st BLD a]]
     cut 1 $bl 1.25
     rect metal2 0.5 1.15 [expr {$bl + 0.1}] 1.35
@@ -354,74 +348,48 @@ proc periphery::write_driver {} {
     return $height
 }
 
-# Centre x of a box
+# Get the centre x of a box
 proc periphery::cx {b} {
     lassign $b x1 y1 x2 y2
     return [expr {($x1 + $x2) / 2.0}]
 }
 
-# Contact strip of a placed device, side a (left) or b (right)
-proc periphery::strip {row device side} {
-    return [dict get $row $device $side]
-}
-
-# Gate contact of a placed device
-proc periphery::gate {row device} {
-    return [dict get $row $device pc]
-}
-
-# Metal1 over a gate contact, stretched in y from y1 to y2
-proc periphery::post {row device y1 y2} {
-    lassign [gate $row $device] x1 - x2 -
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-# Metal1 from a contact strip down or up to a rail edge
-proc periphery::drop {row device side y} {
-    lassign [strip $row $device $side] x1 y1 x2 y2
-    rect metal1 [expr {$x1 - 0.05}] [expr {min($y, $y1)}] [expr {$x2 + 0.05}] [expr {max($y, $y2)}]
-}
-
-# Centre x of a box
-proc periphery::cx {b} {
-    lassign $b x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-# Metal1 from a contact strip of a placed device to a rail edge at y
+# Drop Metal1 from a contact row to a rail
 proc periphery::drop {row device side y} {
     lassign [dict get $row $device $side] x1 y1 x2 y2
     rect metal1 [expr {$x1 - 0.05}] [expr {min($y, $y1)}] [expr {$x2 + 0.05}] [expr {max($y, $y2)}]
 }
 
-# Gate contact on poly at x y, with its poly and Metal1 pads
+# Paint a poly contact with its pads
 proc periphery::polypad {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
     rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
 }
 
-# Poly from the top of a lower gate to the bottom of an upper gate
+# Join two gates in poly
 proc periphery::bridge {lower upper} {
     lassign [dict get $lower chan] x1 - x2 y1
     lassign [dict get $upper chan] - y2 - -
     rect poly $x1 $y1 $x2 $y2
 }
 
-# sense_amp: StrongARM latch, SR latch and output buffer
+# Draw sense_amp
 proc periphery::sense_amp {} {
     set height 15.75
     open sense_amp
     frame $height {VSS VDD}
 
-    # rails: VDD shared with the write driver below, VSS, VDD at the top
+    # Lay the rails
     rail VDD 0
     rail VSS 5.15 1.3
     rail VDD 15.3
     rect nwell 0 -0.45 5.0 2.81
     rect nwell 0 11.8 5.0 15.75
 
-    # SR latch: NAND pull-ups and output pull-up, pull-downs above them
+    # Place the SR latch and output stage
+    # Pull-ups and pull-downs share their gates in poly; each gate is contacted once,
+    # at its own height, so the wires can pass between the contacts.
     set sp [run pmos 1.5 0.15 {0.34 {SI 0.7 0.13 none} 0.72 {SF 0.5 0.13 none} 0.89
         {RF 0.5 0.13 none} 0.72 {RI 0.7 0.13 none} 0.34}]
     set op [run pmos 1.5 3.89 {0.34 {OP 2 0.13 none} 0.34}]
@@ -433,7 +401,7 @@ proc periphery::sense_amp {} {
     }
     bridge [dict get $op OP] [dict get $on ON]
 
-    # SR latch supplies
+    # Take the SR latch to its rails
     drop $sp SI a 0
     drop $sp SF b 0
     drop $sp RF a 0
@@ -443,7 +411,7 @@ proc periphery::sense_amp {} {
     drop $nr RI b 5.15
     drop $on ON b 5.15
 
-    # HOLD: set output up to the reset feedback gate; its pull-down over Metal2
+    # Route HOLD
     set rf [cx [dict get $sp RF chan]]
     lassign [dict get $sp SF a] x1
     rect metal1 0.68 1.32 [expr {$x1 + 0.21}] 1.78
@@ -455,7 +423,7 @@ proc periphery::sense_amp {} {
     cut 1 $hold 4.1
     rect metal2 [expr {$hold - 0.1}] 2.0 [expr {$hold + 0.1}] 4.1
 
-    # HOLD_B: reset output across to the set feedback and output gates
+    # Route HOLD_B
     set sf [cx [dict get $sp SF chan]]
     set out [cx [dict get $op OP chan]]
     polypad $sf 2.85
@@ -466,7 +434,7 @@ proc periphery::sense_amp {} {
     lassign [dict get $nr RF a] x1 y1 x2 -
     rect metal1 $x1 2.77 $x2 $y1
 
-    # latch nodes into the SR latch inputs
+    # Contact the SR latch inputs
     set si [cx [dict get $sp SI chan]]
     set ri [cx [dict get $sp RI chan]]
     polypad $si 3.3
@@ -476,13 +444,13 @@ proc periphery::sense_amp {} {
     rect metal1 [expr {$ri - 0.15}] 3.12 [expr {$ri + 0.15}] 3.48
     tower $ri 3.3 1 3
 
-    # Q: both output drains, then down to the block edge
+    # Route Q to the edge
     set q [cx [dict get $op OP a]]
     cut 1 $q 1.5
     cut 1 $q 4.1
     rect metal2 [expr {$q - 0.1}] -0.2 [expr {$q + 0.1}] 4.1
 
-    # tail, two fingers about the axis
+    # Place the tail on the axis
     set tl [run nmos 6.2 1.84 {0.34 {T1 1 0.13 top} 0.38 {T2 1 0.13 top} 0.34}]
     drop $tl T1 b 5.15
     lassign [dict get $tl T1 pc] x1 y1
@@ -493,12 +461,14 @@ proc periphery::sense_amp {} {
     rect metal2 2.35 [expr {$y - 0.27}] 2.65 [expr {$y + 0.23}]
     rect via2 2.4 [expr {$y - 0.1}] 2.6 [expr {$y + 0.1}]
 
-    # input pair ABBA; the MID_BLB middle matches the two MID_BL ends in junction area
+    # Place the input pair ABBA
+    # The MID_BLB middle is as long as the two MID_BL ends together, so both nodes
+    # carry the same junction area.
     set pr [run nmos 8.01 0.4 {0.36 {A1 1 0.5 bot} 0.38 {B1 1 0.5 top} 0.72
         {B2 1 0.5 top} 0.38 {A2 1 0.5 bot} 0.36}]
     dummies 0.5 7.33 8.69
 
-    # TAIL from the tail drains to the pair sources
+    # Route TAIL
     set tail_l [cx [dict get $tl T1 a]]
     set tail_r [cx [dict get $tl T2 b]]
     set pair_l [cx [dict get $pr B1 a]]
@@ -512,7 +482,9 @@ proc periphery::sense_amp {} {
     rect metal2 [expr {$pair_l - 0.1}] 7.36 [expr {$pair_l + 0.1}] 8.01
     rect metal2 [expr {$pair_r - 0.1}] 7.36 [expr {$pair_r + 0.1}] 8.01
 
-    # BL and BLB onto the pair on equal routes, turned by half a turn about the pair centre
+    # Route BL and BLB to the pair
+    # The two straps are one shape turned half a turn about the pair centre, so both
+    # inputs see the same layers and length.
     lassign [dict get $pr A2 pc] - y1 x2 y2
     rect metal1 0.39 $y1 $x2 $y2
     cut 1 0.5 [expr {($y1 + $y2) / 2.0}] h
@@ -520,13 +492,13 @@ proc periphery::sense_amp {} {
     rect metal1 [expr {5.0 - $x2}] $y1 4.61 $y2
     cut 1 4.5 [expr {($y1 + $y2) / 2.0}] h
 
-    # cross-coupled NMOS CDDC, sources outside, LATCH_BLB drains shared in the middle
+    # Place the latch NMOS CDDC
     set lc1 [run nmos 10.45 0.28 {0.34 {C1 2 0.4 top} 0.34}]
     set ld [run nmos 10.45 1.57 {0.34 {D1 2 0.4 top} 0.38 {D2 2 0.4 top} 0.34}]
     set lc2 [run nmos 10.45 3.64 {0.34 {C2 2 0.4 top} 0.34}]
     dummies 0.4 9.27 11.63
 
-    # MID_BL: pair ends to latch sources over Metal2, clear of the bit lines, joined under the latch
+    # Route MID_BL
     foreach {row device side pair_side x} [list $lc1 C1 a A1 0.96 $lc2 C2 b A2 4.04] {
         lassign [dict get $pr $pair_side $side] px1 - px2 -
         rect metal1 [expr {min($px1 - 0.05, $x - 0.11)}] 7.86 [expr {max($px2 + 0.05, $x + 0.11)}] 8.16
@@ -539,7 +511,7 @@ proc periphery::sense_amp {} {
     }
     rect metal1 0.3 9.02 4.7 9.32
 
-    # MID_BLB: pair middle to the outer drains of the DD pair
+    # Route MID_BLB
     set mid_l [cx [dict get $ld D1 a]]
     set mid_r [cx [dict get $ld D2 b]]
     cut 1 2.5 8.01
@@ -551,21 +523,22 @@ proc periphery::sense_amp {} {
     cut 1 $mid_l 9.7
     cut 1 $mid_r 9.7
 
-    # MID nodes up to the resets on Metal3
+    # Take MID nodes to the resets
     rect metal2 0.86 8.6 1.53 8.8
     rect via2 1.28 8.6 1.48 8.8
     rect metal3 1.28 8.55 1.48 14.72
     rect via2 3.52 9.05 3.72 9.25
     rect metal3 3.52 9.0 3.72 14.72
 
-    # cross-coupled PMOS EFFE; long LATCH_BLB ends make up for the shared LATCH_BLB
-    # drain of the NMOS, so both latch nodes carry the same junction capacitance
+    # Place the latch PMOS EFFE
+    # The LATCH_BLB ends are drawn long to make up for the shared LATCH_BLB drain of
+    # the NMOS, so both latch nodes carry the same junction capacitance.
     set pe1 [run pmos 13.45 0.24 {0.34 {E1 1 0.25 bot} 0.34}]
     set pf [run pmos 13.45 1.38 {0.68 {F1 1 0.25 bot} 0.38 {F2 1 0.25 bot} 0.68}]
     set pe2 [run pmos 13.45 3.83 {0.34 {E2 1 0.25 bot} 0.34}]
     dummies 0.26 12.77 14.13
 
-    # LATCH_BL: C drains, D gates, F gates and E drains on one Metal1 bar
+    # Route LATCH_BL
     lassign [dict get $ld D1 pc] - y1 - y2
     rect metal1 1.18 $y1 3.82 $y2
     rect metal1 1.18 11.38 1.34 $y2
@@ -580,7 +553,7 @@ proc periphery::sense_amp {} {
     rect metal1 3.66 $y1 3.82 [expr {$ey1 + 0.3}]
     rect metal1 3.66 [expr {$y2 + 0.18}] 3.98 [expr {$ey1 + 0.3}]
 
-    # LATCH_BLB: C and E gates joined, runners to the Metal2 of the drains
+    # Route LATCH_BLB
     foreach {lower upper} [list [dict get $lc1 C1] [dict get $pe1 E1] [dict get $lc2 C2] [dict get $pe2 E2]] {
         lassign [dict get $upper chan] ux1 uy1 ux2 -
         lassign [dict get $lower chan] lx1 - lx2 ly2
@@ -609,7 +582,7 @@ proc periphery::sense_amp {} {
     cut 1 $blb_l 13.45
     cut 1 $blb_r 13.45
 
-    # latch nodes to Metal3: down to the SR latch, up to the resets
+    # Take the latch nodes to the SR latch and resets
     lassign [dict get $ld D1 pc] - y1 - y2
     set y [expr {($y1 + $y2) / 2.0}]
     cut 1 1.8 $y h
@@ -626,7 +599,7 @@ proc periphery::sense_amp {} {
     rect metal3 2.92 12.2 3.3 12.4
     rect metal3 2.92 12.2 3.12 14.87
 
-    # resets, mirrored about the axis, gates below
+    # Place the resets
     set rl [run pmos 14.57 0.81 {0.34 {R1 0.3 0.13 bot} 0.38 {R2 0.3 0.13 bot} 0.34}]
     set rr [run pmos 14.57 2.87 {0.34 {R3 0.3 0.13 bot} 0.38 {R4 0.3 0.13 bot} 0.34}]
     drop $rl R1 b 15.3
@@ -647,12 +620,12 @@ proc periphery::sense_amp {} {
     rect metal3 3.52 14.52 4.14 14.72
     rect metal3 3.94 14.52 4.14 14.87
 
-    # P supplies up to the top rail, between the reset groups
+    # Take the PMOS sources to VDD
     drop $pe1 E1 a 15.3
     drop $pf F1 b 15.3
     drop $pe2 E2 b 15.3
 
-    # SAE: line along the bottom, spine on the axis to the tail and the resets
+    # Route SAE
     rect metal3 0 0.6 5.0 1.0
     foreach {row a b} [list $rl R1 R2 $rr R3 R4] {
         lassign [dict get $row $a pc] x1 y1
@@ -676,13 +649,15 @@ proc periphery::sense_amp {} {
     return $height
 }
 
-# Work in microns on the internal grid, whatever the caller set
+# Set microns and the internal grid
+# The caller's units and snap are kept and given back by leave.
 proc periphery::enter {} {
     variable saved [list [units] [snap]]
     units microns noprint
     snap internal
 }
 
+# Give back the caller's grid
 proc periphery::leave {} {
     variable saved
     lassign $saved unit grid
@@ -690,19 +665,19 @@ proc periphery::leave {} {
     snap $grid
 }
 
-# Place a leaf cell with its origin at 0 y
+# Place a leaf cell
 proc periphery::place {cell y} {
     box values 0um ${y}um 0um ${y}um
     getcell $cell 0 child 0 0 parent 0um ${y}um
 }
 
-# Metal shape in the edit cell with a port label on it
+# Paint and label a port
 proc periphery::port {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     name $net $layer $x1 $y1 $x2 $y2
 }
 
-# Bottom block: write driver, sense amplifier above it; returns the top edge
+# Draw the bottom block and return its top
 proc periphery::draw_bottom {y0} {
     enter
     set driver [write_driver]
@@ -712,7 +687,7 @@ proc periphery::draw_bottom {y0} {
     place sense_amp $y1
     set top [expr {$y1 + $amplifier}]
 
-    # Q passes the write driver on Metal2 to the column edge
+    # Label the ports; Q passes the write driver
     port Q metal2 3.94 $y0 4.14 [expr {$y1 + 0.2}]
     port D metal2 3.5 $y0 3.7 [expr {$y0 + 0.4}]
     port WDEN metal3 0 [expr {$y0 + 1.5}] 5.0 [expr {$y0 + 1.9}]
@@ -722,7 +697,7 @@ proc periphery::draw_bottom {y0} {
     return $top
 }
 
-# Top block: precharge and equaliser; returns the top edge
+# Draw the top block and return its top
 proc periphery::draw_top {y0} {
     enter
     set height [precharge_eq]
