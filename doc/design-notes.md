@@ -58,6 +58,49 @@ the NOR2 stack was not symmetric, and tap 0 had no load. The group NMOS is now 0
 two swapped half-width stacks, and tap 0 carries a dummy gate. The worst step is now 113 ps
 against 101 ps.
 
+## Periphery layout
+
+**The ABBA rows did not fit the 5.0 um pitch with full dummies.** Four 0.5 um gates and
+their contact rows take 4.2 um, and a dummy of the gate's length at each end needs 1.1 um
+more. Each column draws half of every end dummy at its edge, so two abutted columns form one
+full dummy. The halves of the 0.25 um PMOS row were 0.125 um wide and failed Gat.a; every
+half is now at least 0.13 um.
+
+**Shared diffusion between kit devices failed Metal1 spacing.** The kit's generator puts each
+contact row 0.11 um from its gate, so two devices that share a region overlap their cuts unless
+the region is exactly 0.38 um, and at 0.72 um their Metal1 strips stand 0.08 um apart (M1.b).
+Shared regions are 0.38 um or at least 0.72 um long, and the two strips of a long region are
+joined in Metal1.
+
+**A contact on a 0.13 um gate sits 0.045 um from its own drain's Metal1.** The SR latch and
+the data inverter have their gates joined in poly between the PMOS and NMOS rows and contacted
+once each, at staggered heights, or on a poly runner away from the drains.
+
+**Poly over the VDD tie became a varactor.** The end of the write driver's inverter PMOS gate
+reached the n+ tie of the top rail. Magic composes poly over n+ into a varactor, and its GDS
+grew ThickGateOx over the whole well (TGO, NW.c1, Gat.a4). The rail moved up, which sets the
+write driver at 3.7 um.
+
+**Gates and ties failed the pSD rules at their drawn minimum.** pSD.j (0.30 um from an NFET
+gate to pSD) failed at 0.30 um drawn, because the pSD that Magic writes around a substrate tie
+is larger than the drawn tie. NMOS rows keep 0.37 um from a tie, and the inverter PMOS keeps
+far enough below the VDD tie that its pSD clears the tie (pSD.d1).
+
+**The tail fed only its own half of the pair.** The tail's two fingers share a VSS source on
+the axis, and each drain was wired to the pair's source region on its own side. LVS counted 14
+NMOS against 10, because the pair's fingers were not in parallel. A Metal2 bar joins the two
+TAIL regions.
+
+**The two MID_BL ends of the pair were separate nets.** In one diffusion ABBA puts MID_BL at
+both ends, and each end was wired only to the latch finger above it. A Metal1 bar under the
+latch row joins them.
+
+**Open:** the integration nodes carry unequal wiring. The MID_BL ends of the pair and the latch
+lie under the bit-line tracks, so Magic extracts 5.6 fF of wiring on MID_BL against 4.0 fF on
+MID_BLB. Their junction areas are equal (2.08 um2 each), and so is the junction capacitance of
+the two latch nodes. Without mismatch at tt the extracted sense amplifier's offset is 2.17 mV,
+against 3.42 mV for the schematic, so the layout moves it by -1.25 mV.
+
 ## Benches and simulation
 
 **Node names built from loop variables were lost.** ngspice reads `$c.bl` as a variable named
