@@ -83,7 +83,7 @@ write driver at 3.7 um.
 
 **Gates and ties failed the pSD rules at their drawn minimum.** pSD.j (0.30 um from an NFET
 gate to pSD) failed at 0.30 um drawn, because the pSD that Magic writes around a substrate tie
-is larger than the drawn tie. NMOS rows keep 0.37 um from a tie, and the inverter PMOS keeps
+is larger than the drawn tie. NMOS rows keep 0.37 um from a tie, and the inverter PMOS sits
 far enough below the VDD tie that its pSD clears the tie (pSD.d1).
 
 **The tail fed only its own half of the pair.** The tail's two fingers share a VSS source on
