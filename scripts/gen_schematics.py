@@ -143,31 +143,38 @@ def delay_line():
         s.port(kind, net)
     # trim literals
     for i in range(3):
-        s.inv(f"T{i}", 0, 300 * i, f"TRIM{i}", f"TRIMB{i}", "0.5u", "1u",
+        s.inv(f"T{i}", 0, 300 * i, f"TRIM{i}", f"TRIMB{i}", "0.3u", "0.6u",
               "static: minimum" if i == 0 else "")
-    # chain: tap 7 after one pair, then one pair per tap
+    # chain: DL_IN is tap 7, then one pair per tap
+    # Each pair is skewed for the rising tap: only that edge times SAE, and the falling edge has
+    # the low phase to pass.
     prev = "DL_IN"
-    for j in range(16):
+    for j in range(14):
         pair, half = divmod(j, 2)
-        out = f"TAP{7 - pair}" if half else f"C{pair}"
-        s.inv(f"C{j}", 400 + 200 * j, 0, prev, out, "0.5u", "1u",
-              "minimum pair: about 0.1 ns at ss" if j == 0 else "")
+        out = f"TAP{6 - pair}" if half else f"C{pair}"
+        wn, wp = ("0.15u", "0.8u") if half else ("0.5u", "0.15u")
+        note = {0: "fast fall, weak pull-up", 1: "fast rise: about 40 ps a pair at tt, 65 at ss"}
+        s.inv(f"C{j}", 400 + 200 * j, 0, prev, out, wn, wp, note.get(j, ""))
         prev = out
-    s.gate_load("E", 400 + 200 * 16, 0, "TAP0", "0.5u", "1u", "dummy: the last pair sees one more stage")
-    s.gate_load("B", 500, -300, "C0", "1u", "2u", "dummy: base pair puts tap 7 just after WL")
+    s.gate_load("E", 400 + 200 * 14, 0, "TAP0", "0.5u", "0.15u", "dummy: the last tap sees one more stage")
     # select: NAND4 of the tap (next to the output) and the code's literals
     for k in range(8):
+        tap = "DL_IN" if k == 7 else f"TAP{k}"
         lits = [f"TRIM{b}" if k >> b & 1 else f"TRIMB{b}" for b in (2, 1, 0)]
-        s.nand(f"S{k}", 400 + 600 * (k % 4), 400 + 500 * (k // 4), [f"TAP{k}"] + lits,
-               f"SB{k}", "1u", "0.5u", "tap next to the output" if k == 0 else "")
+        s.nand(f"S{k}", 400 + 600 * (k % 4), 400 + 500 * (k // 4), [tap] + lits,
+               f"SB{k}", "0.4u", "0.15u", "narrow: a light load on the tap" if k == 0 else "")
     # two groups, then NOR2: SAEB low when the selected tap is high
-    s.nand("G0", 400, 1500, [f"SB{k}" for k in range(4)], "G0", "0.5u", "1.5u",
-           "NMOS 0.5u: small stack charge keeps steps even")
-    s.nand("G1", 1100, 1500, [f"SB{k}" for k in range(4, 8)], "G1", "0.5u", "1.5u", "")
-    s.nor2_even("O", 1800, 1500, ["G0", "G1"], "SAEB", "1.4u", "2u",
+    # Codes 3 and 4 sit next to the outputs, so that the two middle codes see no stack charge.
+    s.nand("G0", 400, 1500, [f"SB{k}" for k in (3, 2, 1, 0)], "G0", "0.15u", "0.8u",
+           "NMOS 0.15u: small stack charge keeps steps even")
+    s.nand("G1", 1100, 1500, [f"SB{k}" for k in range(4, 8)], "G1", "0.15u", "0.8u", "")
+    s.nor2_even("O", 1800, 1500, ["G0", "G1"], "SAEB", "0.5u", "0.8u",
                 "split stacks: both groups alike")
-    s.inv("D", 2200, 1500, "SAEB", "SAE", "6u", "16u",
-          "16 sense amplifiers, 137 fF")
+    # SAE buffer, about 3 a stage, so that the driver sees a sharp edge
+    s.inv("D0", 2200, 1500, "SAEB", "SAE1", "0.3u", "0.8u", "taper into the driver")
+    s.inv("D1", 2400, 1500, "SAE1", "SAE2", "0.8u", "2u", "")
+    s.inv("D", 2600, 1500, "SAE2", "SAE", "2.5u", "6u",
+          "16 sense amplifiers and 80 um, about 95 fF")
     return s
 
 
