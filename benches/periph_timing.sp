@@ -7,7 +7,7 @@ periph timing: ctrl, row decoder and delay line through four accesses at 100 MHz
 .param trim2bit={floor(code/4)}
 .csparam vsup={vdd}
 .option method=gear reltol=1e-4
-* the 16-stage chain fails gmin stepping when cold: seed its input low
+* the delay chain fails gmin stepping when cold: seed its input low
 .nodeset v(dl_in)=0
 
 * supply
@@ -98,36 +98,28 @@ XLwl13 wl13 vdd 0 word_line_load
 XLwl14 wl14 vdd 0 word_line_load
 XLwl15 wl15 vdd 0 word_line_load
 
-* per column: precharge (2.5 um of PMOS gate), write driver (2 um of NMOS gate),
-* sense amplifier enable (tail NMOS and four reset PMOS, about 8 fF)
-.subckt column_load pch_b wden sae vdd vss
-XMpl vdd pch_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMpr vdd pch_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMeq vdd pch_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMwl vss wden vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMwr vss wden vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMtail vss sae vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMr1 vdd sae vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMr2 vdd sae vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMr3 vdd sae vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMr4 vdd sae vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+* column periphery as loads, bit lines held at the supply
+.subckt column_periphery pch_b wden sae vdd vss
+Xprecharge pch_b vdd vdd vdd precharge_eq
+Xwrite wden vss vdd vdd vdd vss write_driver
+Xsense sae vdd vdd q vdd vss sense_amp
 .ends
-XLc0 pch_b wden sae vdd 0 column_load
-XLc1 pch_b wden sae vdd 0 column_load
-XLc2 pch_b wden sae vdd 0 column_load
-XLc3 pch_b wden sae vdd 0 column_load
-XLc4 pch_b wden sae vdd 0 column_load
-XLc5 pch_b wden sae vdd 0 column_load
-XLc6 pch_b wden sae vdd 0 column_load
-XLc7 pch_b wden sae vdd 0 column_load
-XLc8 pch_b wden sae vdd 0 column_load
-XLc9 pch_b wden sae vdd 0 column_load
-XLc10 pch_b wden sae vdd 0 column_load
-XLc11 pch_b wden sae vdd 0 column_load
-XLc12 pch_b wden sae vdd 0 column_load
-XLc13 pch_b wden sae vdd 0 column_load
-XLc14 pch_b wden sae vdd 0 column_load
-XLc15 pch_b wden sae vdd 0 column_load
+XLc0 pch_b wden sae vdd 0 column_periphery
+XLc1 pch_b wden sae vdd 0 column_periphery
+XLc2 pch_b wden sae vdd 0 column_periphery
+XLc3 pch_b wden sae vdd 0 column_periphery
+XLc4 pch_b wden sae vdd 0 column_periphery
+XLc5 pch_b wden sae vdd 0 column_periphery
+XLc6 pch_b wden sae vdd 0 column_periphery
+XLc7 pch_b wden sae vdd 0 column_periphery
+XLc8 pch_b wden sae vdd 0 column_periphery
+XLc9 pch_b wden sae vdd 0 column_periphery
+XLc10 pch_b wden sae vdd 0 column_periphery
+XLc11 pch_b wden sae vdd 0 column_periphery
+XLc12 pch_b wden sae vdd 0 column_periphery
+XLc13 pch_b wden sae vdd 0 column_periphery
+XLc14 pch_b wden sae vdd 0 column_periphery
+XLc15 pch_b wden sae vdd 0 column_periphery
 * 80 um runs across the columns; WLEN runs 40 um along the decoder
 XCpch pch_b 0 cparasitic C=13.6f
 XCwden wden 0 cparasitic C=13.6f
