@@ -12,7 +12,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
-.PHONY: all netlists schematics periph-plots seq cosim levels test checker march clean
+.PHONY: all netlists schematics periph-plots block-current seq cosim levels test checker march clean
 all: netlists seq cosim levels
 
 netlists: $(NETLISTS)
@@ -33,6 +33,14 @@ PERIPH_RUNS := $(BUILD)/signoff/periph-plots/spec/periph_timing
 periph-plots: netlists
 	signoff sim signoff/clinch.toml periph_timing --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/periph-plots
 	python3 scripts/plot_periph.py $(PERIPH_RUNS)/tt $(PERIPH_RUNS)/ss $(PERIPH_RUNS)/ff
+
+# current of ctrl and the delay line gate by gate, at tt
+block-current: netlists
+	@mkdir -p $(BUILD)/split
+	python3 scripts/split_supply.py $(BUILD)/netlist/ctrl.spice $(BUILD)/split/ctrl.spice
+	python3 scripts/split_supply.py $(BUILD)/netlist/delay_line.spice $(BUILD)/split/delay_line.spice
+	signoff sim scripts/periphery.toml block_current --corner tt -j 1 --out $(BUILD)/block_current
+	grep -hE '^(ctrl|delay_line) ' $(BUILD)/block_current/spec/block_current/tt/run.log
 
 # sequencer on kit standard cells, as transistors
 seq: $(BUILD)/seq/seq.sp
@@ -67,13 +75,15 @@ checker: all
 	signoff sim signoff/clinch.toml macro_checker --corner tt --at vdd=1.2 --at temp=25 --out $(BUILD)/checker
 	grep -h '^read word' $(BUILD)/checker/spec/macro_checker/*/run.log
 
-# March C- on the whole macro at typical; the record is committed with the run that made it
+# March C- on the whole macro at one corner (CORNER=ss and so on) at its own supply and
+# temperature; the record is committed with the run that made it
+CORNER ?= tt
 march: all
 	@mkdir -p records
-	{ echo "March C- at tt, 1.2 V, 25 C, whole macro, sequencer and tester in d_cosim"; \
-	  echo "run: signoff sim scripts/march.toml march --corner tt --at vdd=1.2 --at temp=25, $$(date -u +%F)"; \
-	  signoff sim scripts/march.toml march --corner tt --at vdd=1.2 --at temp=25 --out $(BUILD)/march 2>&1; \
-	  echo "exit status $$?"; } | tee records/march_tt.txt
+	{ echo "March C- at $(CORNER), whole macro, sequencer and tester in d_cosim"; \
+	  echo "run: signoff sim scripts/march.toml march --corner $(CORNER) -j 1, $$(date -u +%F)"; \
+	  signoff sim scripts/march.toml march --corner $(CORNER) -j 1 --out $(BUILD)/march_$(CORNER) 2>&1; \
+	  echo "exit status $$?"; } | tee records/march_$(CORNER).txt
 
 clean:
 	rm -rf $(BUILD)
