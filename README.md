@@ -62,6 +62,42 @@ the sense amplifier resolves in 0.68 ns at ss with 90 mV. Of the 278.3 uA supply
 sequencer draws 87.0 uA and the rest of the macro 191.3 uA (`scripts/review_case.sh
 r4_sequencer_apart supply_current`).
 
+## Column layout
+
+One bit column is drawn in Magic by `layout/column.tcl`, which stacks the write driver and sense
+amplifier (`layout/periphery.tcl`), the 16 bit cells (`layout/array.tcl`) and the precharge,
+from the bottom up. The scripts place the kit's own device generators and draw the wires
+between them. `make layout` writes build/layout/column.gds (never committed) and a flat copy of
+the layout for the rule script.
+
+| part | size |
+|---|---|
+| bit cell, drawn once and placed 16 times, every other row mirrored | 5.0 um along WL by 3.1 um along BL |
+| 16 rows with their top and bottom margins | 5.0 x 50.8 um |
+| write driver and sense amplifier | 5.0 x 19.45 um (3.7 and 15.75 um) |
+| precharge and equalizer | 5.0 x 4.5 um |
+| column | 5.0 x 74.75 um drawn; 390.9 um2 with the wells that overhang its sides |
+
+BL and BLB run on Metal2 over the whole column, each word line and PCH_B, WDEN and SAE on Metal3
+across it, and VSS, VDD and VDDC on Metal4 straps from top to bottom, so each supply is one net
+and 16 columns abut into the array. The sense amplifier's input pair is drawn ABBA in one
+diffusion with a half dummy at each column edge, the cross-coupled pairs the same way, and the
+tail on the axis of symmetry.
+
+![column layout, bottom block on the left](doc/column_layout.png)
+
+The column passes the kit's KLayout DRC deck and LVS against its netlist without wire loads,
+and its capacitance extraction holds 129.8 fF of wiring (`signoff run signoff/column.toml`, run
+of 2026-12-24). The column_read bench writes 0 and then 1 into its first and last cell and
+reads each back through the sense amplifier, on the extracted netlist: all 4 reads are correct
+at tt, ss and ff, with 351, 197 and 563 mV of split at sense enable, with SAE a fixed 0.1 ns
+after the word line.
+
+`make rules` measures two of the kit's rules on the drawn column with the project's own
+script, layout/rules.tcl: the farthest N+ outside an NWell lies 5.52 um from a substrate tie
+(LU.b allows 20 um), and none of the 923 pairs of wide metal beside a neighbour is closer than
+the wide-metal space (the smallest margin is 0.41 um).
+
 ## Quick start
 
 You need the tools of this machine's image (ngspice 45, xschem, Yosys with read_slang, Icarus
