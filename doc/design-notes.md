@@ -111,6 +111,33 @@ MID_BLB. Their junction areas are equal (2.08 um2 each), and so is the junction 
 the two latch nodes. Without mismatch at tt the extracted sense amplifier's offset is 2.17 mV,
 against 3.42 mV for the schematic, so the layout moves it by -1.25 mV.
 
+**The trim did nothing.** With the taps one loaded pair apart (about 100 ps at ss), one code
+moved the split by 170 to 250 mV, so code 6 was chosen at every corner and codes 0 to 5 were
+never needed (review case M1). DL_IN is now tap 7 itself, each further tap is one lightly
+loaded pair, and the base pair and its dummy load are gone, so the fastest codes fire before the
+word line and the 90 mV crossing at tt lies at code 4.
+
+**A pair of minimum inverters could not make a 30 ps tap.** Two inverters loading each other
+take 54 ps at tt in this kit, whatever their size, and 63 ps with a select gate on the tap. Only
+the rising tap times SAE, so each pair is now skewed for it: a strong NMOS with a 0.15 um PMOS,
+then a strong PMOS with a 0.15 um NMOS. A tap is 37 to 40 ps at tt, 59 to 63 ps at ss and 23 to
+26 ps at ff (1.32 V, -40 C). The falling edge takes about 100 ps a pair at tt and has the whole
+low phase to pass.
+
+**The step across the two select groups was 20% wider than the others.** When the selected
+input of a group NAND4 sits low in its stack, the output also charges the stack nodes above it.
+The group NMOS are now 0.15 um, and codes 3 and 4 sit next to the outputs, so the steps at the
+middle of the range, where the codes are chosen, carry no stack charge. The steps now differ by
+about 10%.
+
+**ctrl drew 42.8 uA and the delay line 19.3 uA at tt,** twice their lines of the budget. The
+gate-by-gate bench (`make block-current`) showed that the drivers were sized for the first cut's
+loads and the predecoder replica was a full copy. PCH_B, WLEN and WDEN with their outside loads
+take 18.4 uA and SAE 7.7 uA, and none of that can be cut inside the two blocks. Everything else
+was resized, the replica now runs at 0.2 of the predecoder's widths and loads (same delay, a
+fifth of the charge), and the SAE driver is tapered so that it sees a sharp edge. ctrl now draws
+25.6 uA and the delay line 12.8 uA, 38.4 uA together against the 30 uA that was aimed for.
+
 ## Benches and simulation
 
 **Node names built from loop variables were lost.** ngspice reads `$c.bl` as a variable named
@@ -148,3 +175,8 @@ shared parts of the macro benches (levels, solver options, the delay-line seed) 
 benches/macro_pins.sp and benches/cosim_macro.sp, and snm and retention share one loop
 (benches/snm_loop.sp); the expanded decks carry the same lines as before, and snm, retention
 and read_path at ss, 1.08 V, -40 C gave the same figures.
+
+**signoff sim ran eight decks at once.** Without `-j`, `signoff sim` takes every core, and a
+sweep of eight trim codes at four supply and temperature ends started 24 whole-macro runs. Every
+sweep and make target now passes `-j 1` or `-j 2`, and names the supply and temperature with
+`--at` where a row's own `at` list would otherwise multiply the runs.
