@@ -15,7 +15,7 @@ SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
 COLUMN_LEAVES := st8t_half_plain st8t_half_st precharge_eq write_driver sense_amp
 
-.PHONY: all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
+.PHONY: crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
 all: netlists seq cosim levels layout
 
 netlists: $(NETLISTS)
@@ -104,6 +104,17 @@ march: all
 	  echo "run: signoff sim scripts/march.toml march --corner $(CORNER) -j 1, $$(date -u +%F)"; \
 	  signoff sim scripts/march.toml march --corner $(CORNER) -j 1 --out $(BUILD)/march_$(CORNER) 2>&1; \
 	  echo "exit status $$?"; } | tee records/march_$(CORNER).txt
+
+# Crossed corners, outside CI: each block's shortest bench at slow and cold, fast and hot at
+# low supply, and passives against transistors (scripts/crossings.toml); read_path holds the
+# extracted column, as the rows that it judges are set on it
+CROSSINGS = ss_cold,ff_hot_low,ss_bcs,ff_wcs
+crossings: all
+	@for b in snm retention sa_offset periph_timing read_path; do \
+	  signoff sim scripts/crossings.toml $$b --corner $(CROSSINGS) -j 2 \
+	    --out $(BUILD)/crossings/$$b > $(BUILD)/crossings_$$b.log 2>&1; \
+	  echo "$$b: exit status $$?"; \
+	done
 
 clean:
 	rm -rf $(BUILD)
