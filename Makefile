@@ -110,7 +110,7 @@ march: all
 # extracted column, as the rows that it judges are set on it
 CROSSINGS = ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: all
-	@for b in snm retention sa_offset periph_timing read_path; do \
+	@for b in snm retention sa_offset periph_timing column_read read_path; do \
 	  signoff sim scripts/crossings.toml $$b --corner $(CROSSINGS) -j 2 \
 	    --out $(BUILD)/crossings/$$b > $(BUILD)/crossings_$$b.log 2>&1; \
 	  echo "$$b: exit status $$?"; \

@@ -117,10 +117,12 @@ while row lt 15
   end
   let row = row + 1
 end
-meas tran peak0 max v(xdut.xcore.wl0) from=12n to=32n > /dev/null
-meas tran peak0b max v(xdut.xcore.wl0) from=42n to=52n > /dev/null
+* W0 and W15 only while they are not addressed: each window opens 3 ns after the clock falls,
+* when the last addressed row is off (it falls 1.7 ns after the clock at ss, 1.08 V, -40 C)
+meas tran peak0 max v(xdut.xcore.wl0) from=13n to=32n > /dev/null
+meas tran peak0b max v(xdut.xcore.wl0) from=43n to=52n > /dev/null
 meas tran peak15 max v(xdut.xcore.wl15) from=0 to=12n > /dev/null
-meas tran peak15b max v(xdut.xcore.wl15) from=32n to=42n > /dev/null
+meas tran peak15b max v(xdut.xcore.wl15) from=33n to=42n > /dev/null
 foreach edge peak0 peak0b peak15 peak15b
   if $edge gt glitch
     let glitch = $edge

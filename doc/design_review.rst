@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
 who read only the requirements and the plan. Each finding below was worked through a concrete
 case, and the plan was fixed before design started. A second round of cases, read from the
 plan and the specification without simulation, followed once the first circuits existed.
-The test or run that covers each finding, with its result, is in the table of review tests
-and results.
+A third round (M1 to M6) read the plan's sections for the drawn column, the trim, the model,
+the sequencer's flow, CI time and the supply budget, after the first cut had landed. The test
+or run that covers each finding, with its result, is in the section Tests and results.
 
 First round
 -----------
@@ -110,3 +111,172 @@ Second round
        corners) belong to the sequencer's flow script, which is not built yet.
      - The flow script's checks are on the pending list; read_path runs the mapped sequencer
        as transistors.
+
+Milestone 2 and 3 sections
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Taps of 30 ps cannot give steps of 60 mV or less: the split slews up to 5.3 mV/ps at ff,
+       so with the first cut's taps (one loaded pair, about 100 ps at ss) one code moved the
+       split by 170 to 250 mV and code 6 was chosen everywhere: the trim did nothing.
+     - High
+     - Each tap one lightly loaded pair; steps of 70 to 130 mV accepted; the line's base delay
+       puts the 90 mV crossing at tt between codes 3 and 5; code 0 reads at every corner.
+     - Split against every TRIM at tt, ss and ff.
+   * - M2
+     - 60 minutes on 8 cores is past CI's 120 minutes on 2 cores; with extraction the run
+       reaches about 210 core-minutes.
+     - Medium
+     - 200 core-minutes for the whole .ci/run; the extracted column timed before it goes in;
+       benches set on the schematic keep a schematic column with loads from the drawn cell.
+     - Each bench's time at each corner and the whole run's core-minutes, in the README.
+   * - M3
+     - The model's split equation gives about 70 mV where the transistors give 4 to 18 mV, and
+       the 15% access row cannot see it.
+     - Medium
+     - A split with a turn-on time fitted on the extracted column; the model's split error held
+       to a row of the project's own.
+     - Milestone 3 (the model is not built yet).
+   * - M4
+     - The supplies run only as horizontal Metal1 rails, so within one column VDD is two nets
+       and VDDC about nine.
+     - High
+     - Each supply joined vertically over the whole column.
+     - Column LVS with the supplies as single ports.
+   * - M5
+     - Extraction writes fixed wire capacitors, while the kit scales them by 1.1 at wcs: a code
+       chosen at 90 to 93 mV is 86 to 89 mV with wcs wiring.
+     - Medium
+     - The trim scales the extracted wire capacitors by the corner's factor before it searches.
+     - Milestone 3 (make trim is not built yet).
+   * - M6
+     - The estimated loads assumed a smaller cell than the one drawn, about 7 uA more, 285
+       against 300 uA, with ctrl and the delay line already twice their budget lines.
+     - Medium
+     - ctrl's current found by net and cut, with the delay line, to 30 uA together; estimated
+       loads follow the drawn cell.
+     - supply_current at tt with each block on its own supply, before and after.
+
+Tests and results
+-----------------
+
+For each finding, the test or run that shows the case and the fix holding, its result, and the
+run that made it. Review runs apply a patch from tests/review/ to a copy of the tree with
+``scripts/review_case.sh CASE BENCH [options]``; the product itself carries no switch for them.
+Runs are of 2026-12-24. A run named ``signoff sim ... read_path`` holds the extracted column
+(``signoff sim signoff/clinch.toml read_path``, every corner and both supply and temperature ends,
+trim code 4, in build/verify of the lead's checkout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Test or run
+     - Result
+     - Run
+   * - R1
+     - read_path reads W0 right after W15 (every bit changes) with the sequencer as transistors,
+       and prints the peak of every unaddressed word line (wl_glitch_mv).
+     - All 20 runs on the extracted column read correctly. With the first windows, the
+       figure reached 216 mV at ss, 1.08 V, -40 C; a run with every word line written out
+       showed the tail of W0's own write, not an unaddressed row, and the windows now open
+       3 ns after the clock falls: 14.0 mV in that run. Highest in the other 18 runs, with the first windows: 21.5 mV (ff,
+       1.32 V, 125 C).
+     - ``signoff sim signoff/clinch.toml read_path``; the run by hand is in the design notes
+       (Benches and simulation).
+   * - R2
+     - Tester on an ideal memory with A[2] on both high predecoder inputs (Icarus); the same
+       alias planted in the macro's decoder, run through macro_checker.
+     - 384 of 512 in both; the clean macro scores 512 (first cut).
+     - ``make test`` (tester_checkerboard_sees_a2_alias); ``scripts/review_case.sh
+       r2_decoder_alias macro_checker --corner tt --at vdd=1.2 --at temp=25``
+   * - R3
+     - Sense inputs swapped in every column (the schematic column with estimated loads),
+       read_path on a copy whose array is that column.
+     - The run fails, as it must: every Q switches the wrong way, each did not rise in the read
+       of W15 and fell outside the cycle of the read of W0. The split is taken on the bit
+       lines, which the swap does not touch; the Q checks are what catch it.
+     - ``scripts/review_case.sh r3_sense_swapped read_path --corner tt --at vdd=1.2 --at
+       temp=25``
+   * - R4
+     - supply_current with the sequencer on a supply of its own.
+     - 191.3 uA without the sequencer and 87.0 uA for it, 278.3 uA in all (first cut). A copy
+       with a 0 V source in series with the sequencer's supply did not finish within the
+       bench's 30-minute time-out in two runs; it stays listed in signoff/pending. The
+       breakdown after the repairs is under M6.
+     - ``scripts/review_case.sh r4_sequencer_apart supply_current``
+   * - R5
+     - read_path writes 0000 and FFFF and reads both back; the column's LVS; column_read writes
+       0 and then 1 into the first and the last cell of the extracted column.
+     - Both values read back in all 20 runs; the column passes LVS against its netlist, which
+       holds the write driver with its inverter for D; column_read reads 4 of 4 at tt, ss and ff.
+     - ``signoff sim signoff/clinch.toml read_path``; ``signoff run signoff/column.toml``
+   * - R6
+     - hold_leak with each block on its own supply, with and without the read before the clock
+       stops (output latches started at mid-rail).
+     - With the read 38.2 nA per bit, without it 40.6 nA per bit. The first cut's 22.5 and 35.8
+       were not leakage: the address and data pins toggled through the leakage window, with
+       edges at its two ends, and the sequencer's input stages charged its supply (+1706.7 nA
+       without the read, -1591.3 nA with it) while every other block agreed within 6%. With
+       the pins held, the runs differ by 2.4 nA per bit, the state-dependent leakage of the
+       sequencer's flops and of the decoder. The latches left mid-rail in both runs, so the
+       crowbar case did not reproduce.
+     - ``scripts/review_case.sh r6_blocks_apart hold_leak``; records/hold_leak_blocks.md
+   * - R7, M1
+     - split_mv against every TRIM code on the read_path deck, extracted column, at tt
+       (1.2 V, 25 C), ss (1.08 V, -40 C) and ff (1.32 V, -40 C).
+     - One code moves the split by 98 to 138 mV between codes 2 and 5 and SAE by 19 to 101 ps;
+       the 90 mV crossing at tt lies between codes 4 and 5; code 0 reads at tt, ss, ff, sf and
+       fs. Code 4 is chosen at every corner: 93.7 to 165.6 mV over the 20 ends.
+     - records/trim_sweep.md, with its commands
+   * - R8, M2
+     - Bench times, one core a run; macro_checker and read_path at ss timed once on one core
+       with the extracted column.
+     - @@M2@@
+     - README, Run times
+   * - R9
+     - snm with the state seeds swapped; a copy with one seed for both states.
+     - Swapped order: 252.6 mV, as the nominal run; one seed: the run fails with "state 0 not
+       held at zero noise" (first cut; after the half cells were redrawn snm gave 252.6 mV).
+     - ``scripts/review_case.sh r9_seeds_swapped snm --corner tt --samples 0``, ``...
+       r9_one_seed snm --corner tt --samples 0``
+   * - R10
+     - TRIM = 0 on the whole macro.
+     - macro_checker at tt with TRIM = 0: 512 of 512 (first cut). read_path with code 0 on the
+       extracted column reads at tt, ss and ff at their own supply and temperature and at sf
+       and fs at 1.08 V, 125 C.
+     - ``scripts/review_case.sh r10_trim_zero macro_checker --corner tt --at vdd=1.2 --at
+       temp=25``; records/trim_sweep.md
+   * - S1
+     - RD and WR registered directly in rtl/seq.sv, one XOR ahead of ACC.
+     - In the RTL and the mapped netlist; the routed data-to-data checks belong to the
+       sequencer's flow script, which is not built yet (signoff/pending, seq_flow).
+     -
+   * - M3
+     - model_vs_column at tt with both errors; a copy of the model with the old equation.
+     - Milestone 3: the model is not built yet (signoff/pending, model and model_vs_column).
+     -
+   * - M4
+     - Column LVS with VDD, VDDC and VSS as single ports.
+     - The column passes LVS with each supply one port, joined over the column by Metal4
+       straps; the layout fault (a via left out of the bit line) fails LVS as planted.
+     - ``signoff run signoff/column.toml``
+   * - M5
+     - The trim record with each corner's split at the chosen code, nominal and scaled wiring.
+     - Milestone 3: make trim is not built yet (signoff/pending, trim). The thinnest margin
+       today is sf at 1.08 V, 125 C: 93.7 mV.
+     -
+   * - M6
+     - supply_current at tt with each block on its own supply, before and after the repairs.
+     - @@M6@@
+     - records/supply_breakdown.md

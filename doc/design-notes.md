@@ -180,3 +180,12 @@ and read_path at ss, 1.08 V, -40 C gave the same figures.
 sweep of eight trim codes at four supply and temperature ends started 24 whole-macro runs. Every
 sweep and make target now passes `-j 1` or `-j 2`, and names the supply and temperature with
 `--at` where a row's own `at` list would otherwise multiply the runs.
+
+**An addressed row was counted as a glitch.** With the trim at code 4, read_path printed an
+unaddressed word-line peak of 216 mV at ss, 1.08 V, -40 C, and 151 mV at 125 C, against 24 mV
+at most in the first cut. A run with every word line written out (the read_path deck at that
+corner, run in a run folder with `wrdata`) showed that no unaddressed row rose: the word line
+of W0, written in the first cycle, stays on until 1.7 ns after the clock falls at ss, and the
+bench's window for W0 opened 1.8 ns after that edge, on the tail of its fall. The windows for
+W0 and W15 now open 3 ns after the clock falls; the same run then gives 14.0 mV. In the reads
+of that run the word line was off before the clock fell.
