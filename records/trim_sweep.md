@@ -85,3 +85,34 @@ the figures are those it reported): tt, 1.2 V, 25 C: 608.2, 481.9, 343.4, 222.2,
 -0.1, -0.2 mV for codes 0 to 7; ss, 1.08 V, -40 C: 565.5, 449.1, 374.5, 220.8, 78.2, 6.1, -0.3,
 -0.3 mV. The drawn column gives 35 to 55 mV more at codes 3 and 4: its bit lines carry less
 wiring than the 65 um estimate.
+
+## First cut, before the delay-line repair (M1)
+
+Kept for the review table (R7, M1): the first cut's line, whose taps were one loaded pair apart.
+Schematic read_path, minimum over 16 columns and the last two reads, in mV. Empty cells were not
+run, except three runs that stopped with "timestep too small" before the power-up state was
+added to the benches: code 5 at tt, 1.32 V, -40 C; code 4 at tt, 1.08 V, 125 C; code 7 at fs,
+1.08 V, 125 C.
+
+| corner | supply, temperature | code 7 | code 6 | code 5 | code 4 |
+|---|---|---|---|---|---|
+| tt | 1.08 V, -40 C | 4.4 | 175.9 | 449.6 | 715.6 |
+| tt | 1.32 V, -40 C | 7.7 | 214.0 | | 848.9 |
+| tt | 1.08 V, 125 C | 16.2 | 191.5 | 425.0 | |
+| tt | 1.32 V, 125 C | 18.2 | 228.9 | 519.0 | 774.4 |
+| ss | 1.08 V, -40 C | 1.1 | 151.6 | | |
+| ss | 1.32 V, -40 C | 3.0 | 226.4 | | |
+| ss | 1.08 V, 125 C | 7.6 | 177.7 | | |
+| ss | 1.32 V, 125 C | 11.6 | 210.3 | | |
+| ff | 1.08 V, -40 C | 5.4 | 194.0 | | |
+| ff | 1.32 V, -40 C | 12.8 | 239.1 | | |
+| ff | 1.08 V, 125 C | 20.1 | 192.5 | | |
+| ff | 1.32 V, 125 C | 30.6 | 248.9 | | |
+| sf | 1.08 V, -40 C | 5.1 | 199.2 | | |
+| sf | 1.32 V, -40 C | 8.6 | 231.6 | | |
+| sf | 1.08 V, 125 C | 15.0 | 176.8 | | |
+| sf | 1.32 V, 125 C | 19.1 | 222.7 | | |
+| fs | 1.08 V, -40 C | 1.6 | 167.0 | | |
+| fs | 1.32 V, -40 C | 1.0 | 190.8 | | |
+| fs | 1.08 V, 125 C | | 160.8 | | |
+| fs | 1.32 V, 125 C | 14.2 | 210.1 | | |
