@@ -129,7 +129,15 @@ echo "kickback: BL dips $&kick_bl mV, BLB dips $&kick_blb mV"
 set upper = 0.08
 set lower = -0.08
 set step = 0
+* a latch still undecided at the end of the window sits on its trip point: that input is the
+* offset (both ends of the range must still decide, so a latch that never resolves fails)
+set settled = 0
 repeat 14
+  if $settled = 1
+    let next = $step + 1
+    set step = "$&next"
+    continue
+  end
   if $step = 0
     set vtry = $upper
   else
@@ -153,8 +161,13 @@ repeat 14
     if q_end < $low & b_end < $low & a_end > $high
       set decision = 0
     else
-      echo "ERROR: no valid decision at vin = $vtry"
-      quit 1
+      if $step > 1
+        echo "metastable at vin = $vtry: the bisection ends there"
+        set decision = 2
+      else
+        echo "ERROR: no valid decision at vin = $vtry"
+        quit 1
+      end
     end
   end
   if $step = 0
@@ -172,8 +185,14 @@ repeat 14
   if $step > 1
     if $decision = 1
       set upper = $vtry
-    else
+    end
+    if $decision = 0
       set lower = $vtry
+    end
+    if $decision = 2
+      set upper = $vtry
+      set lower = $vtry
+      set settled = 1
     end
   end
   let next = $step + 1

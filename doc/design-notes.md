@@ -53,6 +53,13 @@ now 2u/0.25u.
 offset moves by about 4.4 mV with the value that Q held before, because the NAND inputs load the
 two latch nodes unequally. Neither is fixed; the measured offset and delay include both.
 
+**The offset bench stopped at the amplifier's own trip point.** At ss with fast passives the
+bisection tried -0.820 mV, 20 uV from the offset, and the latch was still undecided when its
+2.4 ns window closed, so the bench reported no valid decision and gave no figure. A latch that
+cannot decide sits on its trip point, so the bench now ends the bisection at that input and
+takes it as the offset; the two ends of the range, +80 and -80 mV, must still decide, so a latch
+that never resolves still fails (records, Crossed corners).
+
 ## Periphery
 
 **The operating point failed when cold.** At ss and ff, -40 C, gmin and source stepping did not
@@ -139,6 +146,12 @@ fifth of the charge), and the SAE driver is tapered so that it sees a sharp edge
 25.6 uA and the delay line 12.8 uA, 38.4 uA together against the 30 uA that was aimed for.
 
 ## Benches and simulation
+
+**Two mismatch seeds at ss, -40 C stop at the operating point.** In read_path with mismatch
+(seeds 9 and 10 of 10) KLU gives NaN in the first iteration and gmin and source stepping fail.
+ngspice's default solver finds seed 9's operating point and the read is correct (91.2 mV);
+seed 10 fails with it too. The cause is not found (records, Macro mismatch; pending,
+mismatch_cold_op).
 
 **Node names built from loop variables were lost.** ngspice reads `$c.bl` as a variable named
 `c.bl`, and `{$bit}[last]` in an `if` as list indexing. Names are now written `xcol{$c}.bl`, and
