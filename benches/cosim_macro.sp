@@ -1,11 +1,10 @@
 * macro core with the sequencer and tester in d_cosim
 * A deck defines .param trim_use and the d_cosim model "logic".
 
-* levels of the macro core
+* levels of the macro core; the column is the drawn one, which signoff replaces by its
+* extraction (the design review's M2 timed it at 14.0 min at ss on one core)
 .include $ROOT/spice/clinch_core.sp
-.include $ROOT/spice/array_est.sp
-.include $ROOT/spice/column_est.sp
-.include $ROOT/spice/st8t_cell.sp
+.include $ROOT/spice/array.sp
 
 * supply and pins
 VDD vdd 0 {vdd}

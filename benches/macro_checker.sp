@@ -17,7 +17,7 @@ while row lt 16
   while column lt 16
     set r = "$&row"
     set c = "$&column"
-    save xdut.xarray.xcol{$c}.xcell{$r}.q
+    save xdut.xarray.xcol{$c}.xcell{$r}_q
     let column = column + 1
   end
   let row = row + 1
@@ -70,7 +70,7 @@ foreach pass 1 2
       end
       set r = "$&row"
       set c = "$&column"
-      meas tran stored find v(xdut.xarray.xcol{$c}.xcell{$r}.q) at=$&probe > /dev/null
+      meas tran stored find v(xdut.xarray.xcol{$c}.xcell{$r}_q) at=$&probe > /dev/null
       if (stored gt half) = (expect gt 0.5)
         let bits_written = bits_written + 1
       end

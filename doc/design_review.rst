@@ -278,5 +278,12 @@ trim code 4, in build/verify of the lead's checkout).
      -
    * - M6
      - supply_current at tt with each block on its own supply, before and after the repairs.
-     - @@M6@@
-     - records/supply_breakdown.md
+     - Before (first cut): sequencer 87.0, columns 117.5, ctrl 42.3, delay line 19.2, decoder
+       9.3, cells 3.0 uA, 278.3 in all. After: sequencer 85.0, columns 133.7, ctrl 26.0, delay
+       line 12.8, decoder 9.9, cells 7.9 uA, 275.3 in all. ctrl and the delay line fell by 22.7
+       uA but stay 8.8 uA above the 30 uA aimed for, 26.1 uA of it driving the column's control
+       lines; with the drawn cell's loads the columns and cells rose by 21.1 uA, so the macro
+       misses the review's 255 uA by 20.3 uA while meeting the specification's 300. Listed in
+       signoff/pending (review_m6_current).
+     - ``scripts/review_case.sh m6_blocks_apart supply_current --corner tt -j 1``;
+       records/supply_breakdown.md

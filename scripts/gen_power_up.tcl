@@ -24,9 +24,10 @@ proc write_state {path prefix {separator .}} {
     close $out
 }
 
-write_state $folder/power_up_core.sp xdut.
+# the extracted column is flat, so a node inside one of its instances is named xcell0_q:
+# the core under d_cosim (macro_checker, march) and read_path hold the drawn column,
+# hold_leak and supply_current the schematic one (column_est)
+write_state $folder/power_up_core.sp xdut. _
 write_state $folder/power_up_macro.sp xdut.xcore.
-
-# the extracted column is flat, so a node inside one of its instances is named xcell0_q
 write_state $folder/power_up_drawn.sp xdut.xcore. _
 puts "gen_power_up: power_up_core.sp, power_up_macro.sp and power_up_drawn.sp written to $folder"

@@ -30,37 +30,50 @@ high phase is the access and its low phase restores the bit lines.
 
 ## Results
 
-Every figure below comes from the schematic: leaf netlists from xschem, hand-written levels
-above them, the kit's cparasitic for estimated wire loads, and junctions computed by the kit's
-device models. No layout exists yet, so the rows that the specification sets on the extracted
-column (read access, bit-line split, model agreement) are judged on the schematic for now and
-stay on the pending list for the drawn column. Runs are `signoff sim signoff/clinch.toml BENCH`
-of 2026-12-24 unless another command is named; the whole `signoff run` is in the last column's
-CI run.
+Runs are `signoff run signoff/clinch.toml` in a clean clone, 2026-12-24 (the timing run of the
+Run times section), unless another command is named. read_path simulates the drawn column's
+extraction (the configuration's column cell); the decoder, ctrl, delay line, sequencer and the
+benches whose rows are set on the schematic hold schematics with junction areas and wire loads
+estimated from the drawn cell. The configuration is of kind models, so signoff labels each row
+"met on the schematic"; the source column below says what was simulated.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | schematic, `macro_checker --corner tt --at vdd=1.2` | met |
-| checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | schematic, CI run | met on the schematic |
-| read_access, clock to last Q | 5.0 ns max | 2.25 ns | ss, 1.08 V, -40 and 125 C | schematic, `read_path` | met on the schematic; extracted column pending |
+| function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | whole macro, `macro_checker` | met |
+| checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | whole macro, `macro_checker` | met |
+| read_access, clock to last Q, trim code 4 | 5.0 ns max | 2.351 ns | ss, 1.08 V, -40 C (2.344 at 125 C) | extracted column, `read_path` | met |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
-| bitline_split at SAE, trim code 6 | 90 mV min | 151.6 mV | ss, 1.08 V, -40 C (worst of 20) | schematic, `read_path` | met on the schematic; extracted column pending |
+| bitline_split at SAE, trim code 4 | 90 mV min | 93.7 mV | sf, 1.08 V, 125 C (worst of 20) | extracted column, `read_path` | met |
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
-| hold_leakage per bit | 40 nA max | 22.5 nA | ff, 1.32 V, 125 C | schematic, `hold_leak` | met |
-| supply_current, alternating R/W | 300 uA max | 278.3 uA | tt, 1.2 V, 100 MHz | schematic, `supply_current` | met |
-| March C- (`make march`), 1280 reads | every read correct | 1280 of 1280 | tt, 1.2 V, 25 C | schematic, `make march`, record in records/march_tt.txt | passes at tt; other corners pending |
+| hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
+| supply_current, alternating R/W | 300 uA max | 275.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
 | model_agreement | 15% max | none | tt | no model yet | pending |
 | logic_bench, logic_reset, logic slack and route | 0 | none | | no bench or flow yet | pending |
-| retention_0v8 (stretch) | above 0 mV | 329.7 mV worst of 40 | tt | schematic, CI run | met, gates nothing |
-| write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | schematic, CI run | met, gates nothing |
+| retention_0v8 (stretch) | above 0 mV | 329.7 mV worst of 40 | tt | schematic, `retention` | met, gates nothing |
+| write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | whole macro, `macro_checker` | met, gates nothing |
 
-Other measured figures: read access is 1.80 ns at tt, 1.08 V; the fastest trim code (7) leaves
-only 1 to 31 mV of split, so the trim has work to do, and code 6 gives 151 to 249 mV over every
-corner and both supply and temperature ends; the unaddressed word lines rise by 24 mV at most;
-the sense amplifier resolves in 0.68 ns at ss with 90 mV. Of the 278.3 uA supply current at tt, the
-sequencer draws 87.0 uA and the rest of the macro 191.3 uA (`scripts/review_case.sh
-r4_sequencer_apart supply_current`).
+In the timing run macro_checker still held the schematic column with estimated loads; it now
+holds the extracted column, which gave 512 of 512 reads and 512 bits written at every one of its
+six conditions (`signoff sim signoff/clinch.toml macro_checker -j 6` on a copy of the tree, run
+of 2026-12-24).
+
+Records of runs too long for CI, each with its command, are in records/:
+
+| record | what was run | result |
+|---|---|---|
+| records/march_tt.txt ... march_fs.txt | March C- (`make march CORNER=c`), whole macro, schematic column with estimated loads, five corners in parallel, one core each | 1280 of 1280 reads correct at tt, ss, ff, sf and fs |
+| records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff | one code moves the split by 98 to 138 mV; code 4 chosen at every corner |
+| records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C | every seed that ran reads correctly; smallest split 65.7 mV (125 C), 6.8 mV above the sense amplifier's 6-sigma offset; 2 seeds at -40 C fail at the operating point (pending) |
+| records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C |
+| records/supply_breakdown.md | supply_current with each block on its own supply (design review M6) | 275.3 uA in all; ctrl and delay line 38.8 uA against the review's 30 (pending) |
+| records/hold_leak_blocks.md | hold_leak with each block on its own supply (design review R6) | where the standby current flows |
+
+Other measured figures: at codes 6 and 7 sense enable rises before the word line has moved the
+bit lines, code 5 leaves 26 to 54 mV, and code 0, the slowest, still reads everywhere
+(records/trim_sweep.md); the unaddressed word lines
+rise by 21 mV at most on the extracted column; the sense amplifier resolves in 0.68 ns at ss
+with 90 mV.
 
 ## Column layout
 

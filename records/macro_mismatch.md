@@ -38,6 +38,6 @@ The sense amplifier's offset sigma is 9.81 mV at tt (sa_offset, 40 samples), so 
 offset is 58.9 mV. The smallest split of the 19 seeds that ran is 65.7 mV (seed 1, 125 C): 6.8 mV
 above the 6-sigma offset, and 24.3 mV below the 90 mV that the bit-line split row asks at the
 nominal corner. At -40 C the smallest is 91.2 mV (seed 9, sparse solver). The margin is thin at
-125 C. The fix is one trim code slower at the hot end, which adds 98 to 138 mV of split and about
-50 ps of access time (records/trim_sweep.md); the trim is chosen per process corner only, so
+125 C. The fix is one trim code slower at the hot end, which adds 107 to 132 mV of split and 29 to
+76 ps of access time at tt, ss and ff (records/trim_sweep.md); the trim is chosen per process corner only, so
 this waits for `make trim` (milestone 3), which reads split_mv at both temperature ends.
