@@ -242,7 +242,13 @@ trim code 4, in build/verify of the lead's checkout).
    * - R8, M2
      - Bench times, one core a run; macro_checker and read_path at ss timed once on one core
        with the extracted column.
-     - @@M2@@
+     - macro_checker on the extracted column at ss, 1.08 V, -40 C: 14.0 min on one core,
+       512 of 512 (a copy of the tree, tests/review/m2_checker_extracted.patch at commit
+       6c43085, while other runs shared the machine), as fast as the schematic column, so the
+       whole macro under d_cosim now holds the extracted column; hold_leak and supply_current
+       keep the schematic column with loads from the drawn cell. CI run of 2026-12-24 on a clean
+       clone: 28.4 min on 8 cores, bench runs 144.8 core-minutes (macro_checker 13.2 to 15.8 min
+       a run, read_path 98 to 136 s), about 146 core-minutes in all, within 200.
      - README, Run times
    * - R9
      - snm with the state seeds swapped; a copy with one seed for both states.

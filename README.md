@@ -30,17 +30,19 @@ high phase is the access and its low phase restores the bit lines.
 
 ## Results
 
-Runs are `signoff run signoff/clinch.toml` in a clean clone, 2026-12-24 (the timing run of the
-Run times section), unless another command is named. read_path simulates the drawn column's
-extraction (the configuration's column cell); the decoder, ctrl, delay line, sequencer and the
-benches whose rows are set on the schematic hold schematics with junction areas and wire loads
-estimated from the drawn cell. The configuration is of kind models, so signoff labels each row
-"met on the schematic"; the source column below says what was simulated.
+Runs are those of `signoff run signoff/clinch.toml` in the CI run of 2026-12-24 on a clean
+clone (.ci/run, the run of the Run times section), unless another command is named.
+macro_checker and read_path simulate the drawn column's extraction (the configuration's column
+cell); the decoder, ctrl, delay line and sequencer are schematics, and the benches whose rows the
+specification sets on the schematic (snm, sa_offset, hold_leak, supply_current) hold schematic
+leaves, with junction areas and wire loads estimated from the drawn cell. The configuration is
+of kind models, so signoff labels each row "met on the schematic"; the source column below says
+what was simulated.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | whole macro, `macro_checker` | met |
-| checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | whole macro, `macro_checker` | met |
+| function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | whole macro, extracted column, `macro_checker` | met |
+| checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | whole macro, extracted column, `macro_checker` | met |
 | read_access, clock to last Q, trim code 4 | 5.0 ns max | 2.351 ns | ss, 1.08 V, -40 C (2.344 at 125 C) | extracted column, `read_path` | met |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
@@ -51,18 +53,14 @@ estimated from the drawn cell. The configuration is of kind models, so signoff l
 | model_agreement | 15% max | none | tt | no model yet | pending |
 | logic_bench, logic_reset, logic slack and route | 0 | none | | no bench or flow yet | pending |
 | retention_0v8 (stretch) | above 0 mV | 329.7 mV worst of 40 | tt | schematic, `retention` | met, gates nothing |
-| write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | whole macro, `macro_checker` | met, gates nothing |
-
-In the timing run macro_checker still held the schematic column with estimated loads; it now
-holds the extracted column, which gave 512 of 512 reads and 512 bits written at every one of its
-six conditions (`signoff sim signoff/clinch.toml macro_checker -j 6` on a copy of the tree, run
-of 2026-12-24).
+| write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | whole macro, extracted column, `macro_checker` | met, gates nothing |
 
 Records of runs too long for CI, each with its command, are in records/:
 
 | record | what was run | result |
 |---|---|---|
 | records/march_tt.txt ... march_fs.txt | March C- (`make march CORNER=c`), whole macro, schematic column with estimated loads, five corners in parallel, one core each | 1280 of 1280 reads correct at tt, ss, ff, sf and fs |
+| records/march_tt_extracted.txt | March C- at tt after the whole macro moved to the extracted column | 1280 of 1280 |
 | records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff | one code moves the split by 98 to 138 mV; code 4 chosen at every corner |
 | records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C | every seed that ran reads correctly; smallest split 65.7 mV (125 C), 6.8 mV above the sense amplifier's 6-sigma offset; 2 seeds at -40 C fail at the operating point (pending) |
 | records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C |
@@ -71,9 +69,8 @@ Records of runs too long for CI, each with its command, are in records/:
 
 Other measured figures: at codes 6 and 7 sense enable rises before the word line has moved the
 bit lines, code 5 leaves 26 to 54 mV, and code 0, the slowest, still reads everywhere
-(records/trim_sweep.md); the unaddressed word lines
-rise by 21 mV at most on the extracted column; the sense amplifier resolves in 0.68 ns at ss
-with 90 mV.
+(records/trim_sweep.md); the unaddressed word lines rise by 21 mV at most on the extracted
+column; the sense amplifier resolves in 0.68 ns at ss with 90 mV.
 
 ## Column layout
 
@@ -133,38 +130,67 @@ nodes probed after each write pass), then each word that was read (`read word 0:
 make test
 ```
 
+Runs too long for CI write their records into records/: `make march CORNER=ss` (March C- on the
+whole macro at one corner, about 31 to 38 min on one core) and `make crossings` (each block's
+shortest bench at the crossed corners, about 11 min on 2 cores).
+
 ## Sign-off
 
 The project is judged by `signoff`, the machine's sign-off command (`signoff help`), which this
-project needs and does not contain. CI runs `signoff run signoff/clinch.toml`. Only a last line
-of SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN, so clinch-array is not signed
-off. In the CI run of 2026-12-24 the lock, rebuilt and faults checks passed and the spec check
-passed 9 of its 15 rows. The six rows still open are the model's agreement with the column and
-the sequencer's bench, reset test, slack and routing, because the model, the sequencer's bench
-and its flow script are not built yet.
+project needs and does not contain. CI runs `signoff run` whole on each configuration in
+signoff/: signoff/clinch.toml for the macro and signoff/column.toml for the drawn column. Only
+a last line of SIGNOFF PASS is signed off.
+
+In the CI run of 2026-12-24 on a clean clone, the column's last line is SIGNOFF PASS: DRC, LVS,
+extraction, the row column_function at tt, ss and ff and its planted layout fault. The macro's
+is SIGNOFF OPEN, so clinch-array is not signed off: the lock, rebuilt and faults checks pass
+and the spec check passes 9 of its 15 rows. The six rows still open are the model's agreement
+with the column and the sequencer's bench, reset test, slack and routing, because the model,
+the sequencer's bench and its flow script are not built yet (milestone 3).
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Run times
 
-Each bench run uses one core (ngspice with one thread). The times below are those of the CI run
-of 2026-12-24 on a clean clone (8 cores), while two other whole-macro runs shared the machine.
+Each bench run uses one core (ngspice with one thread). Times are those of the CI run of
+2026-12-24 on a clean clone (8 cores, the machine to itself), one run's folder from its first
+to its last write. The whole `.ci/run` (install, build, 26 tests, both `signoff run`s, the
+pending list) took 28.4 min; its bench runs add up to 144.8 min of one core, and install, build
+and tests to about 1 min more, so the whole run is about 146 core-minutes, within the 200 that
+CI allows. On a machine with 2 cores it would take about 75 min, within CI's 120.
 
-| bench | runs in `signoff run` | time a run |
+| bench | condition | time a run |
 |---|---|---|
-| macro_checker | 6 (five corners, and ss at 1.0 V and -40 C for the stretch row) | 13.4 to 16.8 min |
-| read_path | 20 (five corners, both supply and temperature ends) | 1.8 to 2.7 min |
-| hold_leak | 1 (ff, 1.32 V, 125 C) | 5.3 min |
-| supply_current | 1 (tt) | 8.0 min |
-| sa_offset | 40 samples at tt | 5 to 11 s |
-| snm, retention | 5 corners and 40 samples at tt; 40 samples at tt | about 1 s |
-| march (`make march`, not in CI) | 1 (tt) | 35.4 min |
+| macro_checker (extracted column) | tt, 1.2 V, 25 C | 15.1 min |
+| | ss, 1.08 V, -40 C | 14.4 min |
+| | ff, 1.32 V, -40 C | 15.8 min |
+| | sf, 1.08 V, -40 C | 14.8 min |
+| | fs, 1.32 V, 125 C | 15.4 min |
+| | ss, 1.0 V, -40 C (stretch row) | 13.2 min |
+| read_path (extracted column) | tt at 1.08 and 1.32 V, -40 and 125 C | 120 to 130 s |
+| | ss, the same four ends | 116 to 130 s |
+| | ff, the same four ends | 98 to 130 s |
+| | sf, the same four ends | 106 to 136 s |
+| | fs, the same four ends | 108 to 131 s |
+| hold_leak | ff, 1.32 V, 125 C | 4.6 min |
+| supply_current | tt, 1.2 V, 25 C | 6.6 min |
+| sa_offset | tt, 40 samples | 5 to 7 s each, 3.8 min in all |
+| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each |
+| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each |
+| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 11 s each |
+| DRC, LVS and extraction of the column | | 6, 1 and 1 s |
 
-The whole of `.ci/run` (install, build, tests and `signoff run`) took 29.7 min on 8 cores with the
-other runs sharing, and 27.3 min in a second CI run of the same day with the machine to itself,
-within the aim of 30 minutes. The six whole-macro checker runs set that time, and none can be
-left out without leaving a corner out. The runs add up to about 155 min of one core, so a machine
-with 2 cores would take about 80 min.
+The six macro_checker runs (88.5 core-minutes) set the wall time; read_path's 20 runs take 40.4.
+Design review M2 timed macro_checker on the extracted column before it went in: 14.0 min at ss,
+1.08 V, -40 C on one core while other runs shared the machine, as fast as the schematic column
+(13.4 to 16.8 min in the first cut),
+so the whole macro under d_cosim and read_path hold the extracted column. hold_leak and
+supply_current keep the schematic column with loads from the drawn cell, because the
+specification sets their rows on the schematic.
+
+Not in CI: `make march` at one corner takes 30.7 to 32.9 min on one core (records/march_*.txt,
+five corners in parallel), 37.9 min with the extracted column at tt while sharing the machine;
+`make crossings` took 11.3 min on 2 cores.
 
 ## Layout of the tree
 
