@@ -157,7 +157,9 @@ Each bench run uses one core (ngspice with one thread). Times are those of the C
 to its last write. The whole `.ci/run` (install, build, 26 tests, both `signoff run`s, the
 pending list) took 28.4 min; its bench runs add up to 144.8 min of one core, and install, build
 and tests to about 1 min more, so the whole run is about 146 core-minutes, within the 200 that
-CI allows. On a machine with 2 cores it would take about 75 min, within CI's 120.
+CI allows. On a machine with 2 cores it would take about 75 min, within CI's 120. A second CI
+run of the same day on a clean clone, after a change to a review copy only, took 29.8 min and
+149.3 core-minutes of bench runs, with the same figures.
 
 | bench | condition | time a run |
 |---|---|---|
