@@ -1,8 +1,8 @@
 """Sense amplifier plots: offset histogram and the ss read waveform.
 
 Run from the project root after
-  signoff sim signoff/sawork.toml sa_offset --corner tt --samples 40
-  signoff sim signoff/sawork.toml sa_offset --corner ss --samples 0 --out build/signoff/sense_ss
+  signoff sim signoff/clinch.toml sa_offset --corner tt --samples 40
+  signoff sim signoff/clinch.toml sa_offset --corner ss --samples 0 --out build/signoff/sense_ss
 """
 import glob
 import os
@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-SAMPLES = "build/signoff/sawork.sim.sa_offset/spec/sa_offset/tt_sample_*/run.log"
+SAMPLES = "build/signoff/clinch.sim.sa_offset/spec/sa_offset/tt_sample_*/run.log"
 SS_RUN = "build/signoff/sense_ss/spec/sa_offset/ss"
 WORK = "build/plot"
 

@@ -3,7 +3,7 @@
 
 Reads the table that tests/cases/st8t_transfer.sp writes at tt and draws
 doc/st8t_transfer.png. Run from the project root after
-  signoff sim signoff/cellwork.toml transfer --corner tt
+  signoff sim scripts/cell.toml transfer --corner tt
 """
 import sys
 
@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-DEFAULT_TABLE = "build/signoff/cellwork.sim.transfer/spec/transfer/tt/st8t_transfer.csv"
+DEFAULT_TABLE = "build/signoff/cell.sim.transfer/spec/transfer/tt/st8t_transfer.csv"
 
 
 def crossing(vin, vout, level):

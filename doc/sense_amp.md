@@ -38,7 +38,7 @@ in 12 halvings from +-80 mV within one run; t_sense_ns is SAE 50% to Q 50% with 
 
 | figure | corner | value | command |
 |---|---|---|---|
-| offset sigma, 40 samples | tt 1.2 V 25 C | 9.81 mV (mean +4.5, range -18.3 to +30.8) | `signoff sim signoff/sawork.toml sa_offset --corner tt --samples 40` |
+| offset sigma, 40 samples | tt 1.2 V 25 C | 9.81 mV (mean +4.5, range -18.3 to +30.8) | `signoff sim signoff/clinch.toml sa_offset --corner tt --samples 40` |
 | offset, nominal | tt | +3.42 mV | `... --corner tt --samples 0` |
 | offset, nominal | ss 1.08 V -40 C | -0.80 mV | `... --corner ss --samples 0` |
 | offset, nominal | ff 1.32 V -40 C | +4.08 mV | `... --corner ff --samples 0` |
@@ -71,4 +71,4 @@ Bench time at tt on one core: 11 s per run (15 transients).
   of 16 amplifiers (about 110 fF with the wire) must give a comparable edge.
 
 Plots: `python3 scripts/plot_sense_amp.py` after the tt 40-sample run and
-`signoff sim signoff/sawork.toml sa_offset --corner ss --samples 0 --out build/signoff/sense_ss`.
+`signoff sim signoff/clinch.toml sa_offset --corner ss --samples 0 --out build/signoff/sense_ss`.

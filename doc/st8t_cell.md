@@ -72,10 +72,10 @@ fs 1.32 V 125 C, 15.3 nA at ff 1.32 V 125 C (cells' share of the macro budget: 2
 
 | bench | figure | run |
 |---|---|---|
-| benches/snm.sp | read_snm_mv | `signoff sim signoff/cellwork.toml snm` (all corners at 1.08 V and 40 samples) |
-| benches/retention.sp | hold_snm_mv | `signoff sim signoff/cellwork.toml retention` |
-| benches/cell_leak.sp | leak_na | `signoff sim signoff/cellwork.toml cell_leak --corner fs --samples 0` |
-| benches/vthn.sp | vthn_v | `signoff sim signoff/cellwork.toml vthn --corner tt` |
+| benches/snm.sp | read_snm_mv | `signoff sim signoff/clinch.toml snm` (all corners at 1.08 V and 40 samples) |
+| benches/retention.sp | hold_snm_mv | `signoff sim signoff/clinch.toml retention` |
+| benches/cell_leak.sp | leak_na | `signoff sim scripts/cell.toml cell_leak --corner fs --samples 0` |
+| benches/vthn.sp | vthn_v | `signoff sim scripts/cell.toml vthn --corner tt` |
 
 Each bench takes about 1 s a run on one core. Any state that is not the seeded one at zero
 noise, or that survives a noise of the full rail, stops the run with an error.
