@@ -15,7 +15,7 @@ SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
 COLUMN_LEAVES := st8t_half_plain st8t_half_st precharge_eq write_driver sense_amp
 
-.PHONY: crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
+.PHONY: seq-bench seq-flow crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
 all: netlists seq cosim levels layout
 
 netlists: $(NETLISTS)
@@ -115,6 +115,12 @@ crossings: all
 	    --out $(BUILD)/crossings/$$b > $(BUILD)/crossings_$$b.log 2>&1; \
 	  echo "$$b: exit status $$?"; \
 	done
+
+# sequencer: bench and reset test in Icarus, then place and route with timing
+seq-bench:
+	scripts/seq_bench.sh model/clinch_array.sv
+seq-flow:
+	scripts/seq_flow.sh
 
 clean:
 	rm -rf $(BUILD)

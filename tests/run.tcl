@@ -151,6 +151,53 @@ check seq_spice_refuses_wrong_ports {
     expect_error {exec tclsh scripts/seq_spice.tcl build/seq/seq_mapped.json $cells_sp [file join $scratch ports.sp] clk rst_n en} "differ"
 }
 
+# sequencer flow: path reports and the router's log
+source scripts/sta_report.tcl
+check sta_slack_known_answer {
+    expect_equal [worst_slack tests/cases/seq_timing/setup_slow.rpt] 0.950 "worst slack"
+}
+check sta_slack_negative {
+    expect_equal [worst_slack tests/cases/sta_violated.rpt] -0.123 "worst slack"
+}
+check sta_worst_either_order {
+    foreach order {a b} {
+        set report tests/cases/sta_order_$order.rpt
+        expect_equal [worst_slack $report] 0.950 "worst slack of $order"
+        expect_equal [arrival $report earliest] 0.846 "earliest arrival of $order"
+        expect_equal [arrival $report latest] 1.050 "latest arrival of $order"
+    }
+}
+check sta_refuses_bad_report {
+    expect_error {worst_slack tests/cases/sta_missing.rpt} "cannot read"
+    expect_error {worst_slack tests/cases/sta_garbled.rpt} "without exactly one slack"
+    expect_error {worst_slack tests/cases/sta_no_paths.rpt} "no path"
+}
+check route_violations_last_iteration {
+    expect_equal [route_violations tests/cases/seq_timing/route.log] 0 "violations"
+    expect_equal [route_violations tests/cases/drt_stopped.log] 11 "violations"
+    expect_error {route_violations tests/cases/drt_cut.log} "no violation count"
+}
+check seq_figures_known_answer {
+    set output [exec tclsh scripts/seq_figures.tcl tests/cases/seq_timing tests/cases/seq_timing/route.log]
+    foreach {name value} {setup_slack_ns 0.024 hold_slack_ns 0.142 route_violations 0} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> got]} { error "$name not printed" }
+        expect_equal $got $value $name
+    }
+}
+check seq_bench_refuses_missing_model {
+    expect_error {exec scripts/seq_bench.sh tests/cases/no_model.sv} "no_model.sv"
+}
+check seq_bench_refuses_missing_figure {
+    expect_error {exec scripts/seq_bench.sh tests/cases/model_stops.sv} "0 lines of failures"
+}
+check seq_figures_refuse_missing_report {
+    set partial [file join $scratch seq_timing_partial]
+    file delete -force $partial
+    file copy tests/cases/seq_timing $partial
+    file delete [file join $partial hold_fast.rpt]
+    expect_error {exec tclsh scripts/seq_figures.tcl $partial tests/cases/seq_timing/route.log} "cannot read"
+}
+
 # own rule measurement on small layouts
 proc run_rules {case} {
     set status [catch {exec tclsh layout/rules.tcl tests/cases/rules_$case.mag} output options]

@@ -51,7 +51,11 @@ what was simulated.
 | hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
 | supply_current, alternating R/W | 300 uA max | 275.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
 | model_agreement | 15% max | none | tt | no model yet | pending |
-| logic_bench, logic_reset, logic slack and route | 0 | none | | no bench or flow yet | pending |
+| logic_bench: failed checks of the sequencer bench around the model | 0 | 0 (810 reads checked) | none | model and sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
+| logic_reset: sequencer output bits unknown after reset | 0 | 0 of 23 | none | sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
+| logic_setup_slack, with ACC rising after AQ, DQ, RD and WR | 0 ns min | 0.024 ns (order at fast; 0.950 ns worst check at slow) | slow and fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
+| logic_hold_slack | 0 ns min | 0.142 ns | fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
+| logic_route | 0 | 0 violations | | detailed routing, `signoff sim ... seq_flow` | met |
 | retention_0v8 (stretch) | above 0 mV | 329.7 mV worst of 40 | tt | schematic, `retention` | met, gates nothing |
 | write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | whole macro, extracted column, `macro_checker` | met, gates nothing |
 
@@ -111,7 +115,8 @@ the wide-metal space (the smallest margin is 0.41 um).
 ## Quick start
 
 You need the tools of this machine's image (ngspice 45, xschem, Yosys with read_slang, Icarus
-Verilog, Tcl with tcllib) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs
+Verilog, Tcl with tcllib) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The sequencer's
+flow also needs OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME`. `.ci/run` installs
 the Debian packages it uses.
 
 Run the main job, the whole macro at typical (tt, 1.2 V, 25 C) writing and reading back the
@@ -129,6 +134,9 @@ nodes probed after each write pass), then each word that was read (`read word 0:
 ```
 make test
 ```
+
+`make seq-bench` runs the sequencer's bench and reset test, and `make seq-flow` places and
+routes the sequencer and prints its slack (doc/sequencer.md).
 
 Runs too long for CI write their records into records/: `make march CORNER=ss` (March C- on the
 whole macro at one corner, about 31 to 38 min on one core) and `make crossings` (each block's
@@ -181,6 +189,8 @@ run of the same day on a clean clone, after a change to a review copy only, took
 | retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each |
 | column_read (signoff/column.toml, extracted column) | tt, ss, ff | 11 s each |
 | DRC, LVS and extraction of the column | | 6, 1 and 1 s |
+| seq_bench (Icarus) | no corners | 1 s |
+| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 34 to 44 s |
 
 The six macro_checker runs (88.5 core-minutes) set the wall time; read_path's 20 runs take 40.4.
 Design review M2 timed macro_checker on the extracted column before it went in: 14.0 min at ss,
@@ -201,6 +211,8 @@ five corners in parallel), 37.9 min with the extracted column at tt while sharin
 | xschem/ | leaf schematics; `make netlists` writes build/netlist/*.spice |
 | spice/ | levels above the leaves: st8t_cell, column and array (typed out by scripts/gen_levels.tcl), clinch_core, clinch_array |
 | rtl/ | the access sequencer in SystemVerilog |
+| model/ | the macro's real-number model in SystemVerilog |
+| flow/seq/ | the sequencer's OpenROAD flow configuration, SDC and timing script |
 | benches/ | ngspice decks that signoff runs, the pattern tester for d_cosim |
 | trim/ | trim codes per process corner; codes.sp is written by scripts/write_codes.tcl from codes.csv |
 | scripts/ | synthesis and netlisting of the sequencer, generators, plots |

@@ -33,6 +33,21 @@ edge as drawn, which leaves 0.32 um corner to corner on the written GDS.
 so `negedge rst_n` never fired and the toggle flop stayed unknown. Benches now start RST_N high,
 pulse it low and release it, as a real power-on reset does.
 
+**The data-to-data checks timed the wrong edge.** `set_data_check -rise_from acc` on the output
+ports reported -5.06 ns, because OpenSTA also takes ACC's rise through the XOR from the fall
+flop, launched at the falling edge, as the reference. The checks also vanished under the
+`set_max_delay` that bounds every output, which takes over the endpoint. The flow now compares
+arrival times instead: ACC's earliest rise launched by the rising edge against the latest of
+AQ, DQ, RD and WR (`flow/seq/report.tcl`).
+
+**The routed timing had no derate.** The flow's write_sdc drops `set_timing_derate`, so the SDC
+copies that it passes from step to step carry none. The timing script reads the committed SDC
+again after loading the routed block.
+
+**The fast corner's wiring was scaled by 0.82.** A second `adjust_rc` scales the extracted values,
+not the ones already adjusted, so 0.9 / 1.1 after 1.1 gave 0.82 of nominal. The factors are now
+1.1 and then 0.9, checked on one resistor (41.73, 45.91 and 37.56 ohm).
+
 ## Sense amplifier
 
 **Offset sigma was 19.8 mV on the first cut.** With the inputs at VDD the input pair is in
