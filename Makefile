@@ -17,7 +17,7 @@ COLUMN_LEAVES := st8t_half_plain st8t_half_st precharge_eq write_driver sense_am
 
 PYTHON ?= python3
 
-.PHONY: datasheet-plots crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
+.PHONY: datasheet-plots seq-bench seq-flow crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
 all: netlists seq cosim levels layout
 
 netlists: $(NETLISTS)
@@ -89,6 +89,7 @@ block-current: netlists
 # sequencer on kit standard cells, as transistors
 seq: $(BUILD)/seq/seq.sp
 $(BUILD)/seq/seq.sp: rtl/seq.sv scripts/synth_seq.tcl scripts/seq_spice.tcl
+	@mkdir -p $(BUILD)/seq
 	yosys -q -l $(BUILD)/seq.log -c scripts/synth_seq.tcl
 	tclsh scripts/seq_spice.tcl $(BUILD)/seq/seq_mapped.json $(CELLS_SP) $@ $(SEQ_PORTS)
 
@@ -140,6 +141,12 @@ crossings: all
 	    --out $(BUILD)/crossings/$$b > $(BUILD)/crossings_$$b.log 2>&1; \
 	  echo "$$b: exit status $$?"; \
 	done
+
+# sequencer: bench and reset test in Icarus, then place and route with timing
+seq-bench:
+	scripts/seq_bench.sh model/clinch_array.sv
+seq-flow:
+	scripts/seq_flow.sh
 
 clean:
 	rm -rf $(BUILD)
