@@ -19,6 +19,11 @@ VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 .include $ROOT/spice/array.sp
 
 .include $ROOT/benches/power_up_drawn.sp
+
+* Two runs of 40 at sf, 1.08 V, -40 C stopped with "timestep too small" on the quiet clock
+* net before the first edge under KLU; a tenfold lower rshunt runs them, with figures equal to
+* the sparse solver's within 0.01 mV. Its 11 pA a node at 1.08 V is no figure of this bench.
+.option rshunt=1e11
 .csparam vsup = {vdd}
 .control
 save clk xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

@@ -103,10 +103,10 @@ def read(run):
         shutil.copy(spiceinit, work)
     deck = open(os.path.join(work, "run.sp")).read()
     deck = deck[:deck.index(".control")] + """.control
-save clk xdut.xcore.acc xdut.xcore.pch_b xdut.xcore.wl0 xdut.xcore.wl15 xdut.xcore.sae
+save clk xdut.acc xdut.xcore.pch_b xdut.xcore.wl0 xdut.xcore.wl15 xdut.xcore.sae
 + xdut.xcore.wden xdut.xcore.xarray.xcol0.bl xdut.xcore.xarray.xcol0.blb q0
 tran 10p 46n
-wrdata wave.txt v(clk) v(xdut.xcore.acc) v(xdut.xcore.pch_b) v(xdut.xcore.wl0)
+wrdata wave.txt v(clk) v(xdut.acc) v(xdut.xcore.pch_b) v(xdut.xcore.wl0)
 + v(xdut.xcore.wl15) v(xdut.xcore.sae) v(xdut.xcore.wden) v(xdut.xcore.xarray.xcol0.bl)
 + v(xdut.xcore.xarray.xcol0.blb) v(q0)
 .endc

@@ -187,6 +187,14 @@ operating point with 272 latches balanced at mid-rail. The macro benches now giv
 node and output latch a .nodeset (benches/power_up_*.sp, typed out by scripts/gen_power_up.tcl)
 and add rshunt of 1 Tohm, which costs about 13 nA over the whole macro.
 
+**Two read_path runs at sf, 1.08 V, -40 C still stopped with "timestep too small"** at 2.7 and
+3.5 ns, on the clock net and its buffer's inner net, before the first clock edge, in the sweep of
+every code at every corner for the datasheet (codes 3 and 6; 38 of 40 runs finished). The stop
+repeats exactly in the same deck. The sparse solver runs it (4.8 min against about 2 for KLU) and
+so does KLU with rshunt of 1e11 instead of 1e12, with the same figures to 0.01 mV (229.80 mV and
+1.875 ns at code 3). read_path now sets rshunt to 1e11 after the shared pin file; the other
+whole-macro benches keep 1e12, because hold_leak and supply_current measure current.
+
 **A 0 V ammeter in the sequencer's supply stalled supply_current.** The first copy for the
 design-review case R4 put a 0 V source between the macro supply and the sequencer's supply pin.
 That run did not finish within the bench's 30-minute time-out, twice, against 8 minutes for the
