@@ -1,0 +1,146 @@
+model periphery: sequencer, ctrl, row decoder and delay line timing for the model
+* The model bench runs this deck with the extracted column's wiring as parameters:
+* c_wl, c_sae, c_pch, c_wden (fF on one column's nets).
+
+.param code=7
+.param trim0bit={code - 2 * floor(code / 2)}
+.param trim1bit={floor(code / 2) - 2 * floor(code / 4)}
+.param trim2bit={floor(code / 4)}
+.csparam vsup={vdd}
+
+* supply
+Vdd vdd 0 {vdd}
+
+* pins: read W15 at 5 ns, which sets the sequencer's state as read_path does, then the timed
+* reads of W0 at 15 ns and W15 at 25 ns; pins change at the clock's falling edge
+Vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
+Ven en_src 0 {vdd}
+Vwe we_src 0 0
+Va a_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd})
+Vd d_src 0 {vdd}
+Vtrim0 trim0_src 0 {vdd * trim0bit}
+Vtrim1 trim1_src 0 {vdd * trim1bit}
+Vtrim2 trim2_src 0 {vdd * trim2bit}
+
+* pin drivers
+Xbclk clk clk_src vdd 0 sg13g2_buf_2
+Xbrst rst_n rst_src vdd 0 sg13g2_buf_2
+Xben en en_src vdd 0 sg13g2_buf_2
+Xbwe we we_src vdd 0 sg13g2_buf_2
+Xba0 a0 a_src vdd 0 sg13g2_buf_2
+Xba1 a1 a_src vdd 0 sg13g2_buf_2
+Xba2 a2 a_src vdd 0 sg13g2_buf_2
+Xba3 a3 a_src vdd 0 sg13g2_buf_2
+Xbd0 d0 d_src vdd 0 sg13g2_buf_2
+Xbd1 d1 d_src vdd 0 sg13g2_buf_2
+Xbd2 d2 d_src vdd 0 sg13g2_buf_2
+Xbd3 d3 d_src vdd 0 sg13g2_buf_2
+Xbd4 d4 d_src vdd 0 sg13g2_buf_2
+Xbd5 d5 d_src vdd 0 sg13g2_buf_2
+Xbd6 d6 d_src vdd 0 sg13g2_buf_2
+Xbd7 d7 d_src vdd 0 sg13g2_buf_2
+Xbd8 d8 d_src vdd 0 sg13g2_buf_2
+Xbd9 d9 d_src vdd 0 sg13g2_buf_2
+Xbd10 d10 d_src vdd 0 sg13g2_buf_2
+Xbd11 d11 d_src vdd 0 sg13g2_buf_2
+Xbd12 d12 d_src vdd 0 sg13g2_buf_2
+Xbd13 d13 d_src vdd 0 sg13g2_buf_2
+Xbd14 d14 d_src vdd 0 sg13g2_buf_2
+Xbd15 d15 d_src vdd 0 sg13g2_buf_2
+Xbtrim0 trim0 trim0_src vdd 0 sg13g2_buf_2
+Xbtrim1 trim1 trim1_src vdd 0 sg13g2_buf_2
+Xbtrim2 trim2 trim2_src vdd 0 sg13g2_buf_2
+
+* blocks under test
+.include $ROOT/build/seq/seq.sp
+Xseq clk rst_n en we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ acc rd wr aq0 aq1 aq2 aq3
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vdd 0 seq
+Xctrl acc rd wr sae pch_b wlen wden dl_in vdd 0 ctrl
+Xdecoder aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 row_decoder
+Xline dl_in trim0 trim1 trim2 sae vdd 0 delay_line
+
+* The 16 columns as the periphery sees them: the leaves on their control nets and their
+* extracted wiring. The columns hold the same data, so one instance with m=16 stands for
+* them; each DQ bit drives its own write driver. Only WL0 and WL15 switch in this
+* sequence, so only they carry cells. Bit lines are held at the supply.
+Xprecharge pch_b vdd vdd vdd precharge_eq m=16
+Xsense sae vdd vdd q vdd 0 sense_amp m=16
+Xplain0 wl0 vdd vdd q0 vdd 0 st8t_half_plain m=16
+Xst0 wl0 vdd 0 qb0 vdd 0 st8t_half_st m=16
+Xplain15 wl15 vdd 0 q15 vdd 0 st8t_half_plain m=16
+Xst15 wl15 vdd vdd qb15 vdd 0 st8t_half_st m=16
+Cwl0 wl0 0 {16 * c_wl * 1e-15}
+Cwl15 wl15 0 {16 * c_wl * 1e-15}
+Csae sae 0 {16 * c_sae * 1e-15}
+Cpch pch_b 0 {16 * c_pch * 1e-15}
+Cwden wden 0 {16 * c_wden * 1e-15}
+Xwrite0 wden dq0 vdd vdd vdd 0 write_driver
+Xwrite1 wden dq1 vdd vdd vdd 0 write_driver
+Xwrite2 wden dq2 vdd vdd vdd 0 write_driver
+Xwrite3 wden dq3 vdd vdd vdd 0 write_driver
+Xwrite4 wden dq4 vdd vdd vdd 0 write_driver
+Xwrite5 wden dq5 vdd vdd vdd 0 write_driver
+Xwrite6 wden dq6 vdd vdd vdd 0 write_driver
+Xwrite7 wden dq7 vdd vdd vdd 0 write_driver
+Xwrite8 wden dq8 vdd vdd vdd 0 write_driver
+Xwrite9 wden dq9 vdd vdd vdd 0 write_driver
+Xwrite10 wden dq10 vdd vdd vdd 0 write_driver
+Xwrite11 wden dq11 vdd vdd vdd 0 write_driver
+Xwrite12 wden dq12 vdd vdd vdd 0 write_driver
+Xwrite13 wden dq13 vdd vdd vdd 0 write_driver
+Xwrite14 wden dq14 vdd vdd vdd 0 write_driver
+Xwrite15 wden dq15 vdd vdd vdd 0 write_driver
+
+* read_path's solver settings: they move SAE and the word line by 5 to 15 ps against
+* reltol=1e-4, which is 15 to 45 mV of split, so the blocks are timed as read_path times them
+.option method=gear reltol=1e-3 klu rshunt=1e12
+* the delay chain fails gmin stepping when cold: seed its input low
+.nodeset v(dl_in)=0
+
+.control
+save clk acc wlen wl0 wl15 sae
+let half = vsup / 2
+foreach pass 7
+  tran 100p 32n
+  let last = length(time) - 1
+  if time[last] lt 31.9n
+    echo "model_periphery: error: the transient stopped early"
+    quit 1
+  end
+  * the timed reads: W0 at 15 ns, W15 at 25 ns
+  foreach read 15 25
+    let from = $read * 1e-9
+    set line = wl0
+    if $read = 25
+      set line = wl15
+    end
+    let t_clk = -1
+    let t_acc = -1
+    let t_wlen = -1
+    let t_wl = -1
+    let t_sae = -1
+    meas tran t_clk when v(clk)=$&half rise=1 td=$&from > /dev/null
+    meas tran t_acc when v(acc)=$&half rise=1 td=$&from > /dev/null
+    meas tran t_wlen when v(wlen)=$&half rise=1 td=$&from > /dev/null
+    meas tran t_wl when v($line)=$&half rise=1 td=$&from > /dev/null
+    meas tran t_sae when v(sae)=$&half rise=1 td=$&from > /dev/null
+    if t_clk lt 0 | t_acc lt t_clk | t_wlen lt t_acc | t_wl lt t_wlen | t_sae lt t_acc
+      echo "model_periphery: error: an edge is missing in the read at $read ns, code $pass"
+      quit 1
+    end
+    let value = (t_acc - t_clk) * 1e9
+    echo "clk_acc_{$pass}_{$read} = $&value"
+    let value = (t_wlen - t_acc) * 1e9
+    echo "acc_wlen_{$pass}_{$read} = $&value"
+    let value = (t_wl - t_wlen) * 1e9
+    echo "wlen_wl_{$pass}_{$read} = $&value"
+    let value = (t_sae - t_acc) * 1e9
+    echo "acc_sae_{$pass}_{$read} = $&value"
+  end
+end
+.endc
+.end
