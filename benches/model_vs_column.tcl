@@ -60,7 +60,9 @@ proc read_figures {log names} {
     foreach line [split $text \n] {
         if {[regexp $failure $line]} { error "[file tail $log]: $line" }
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} { error "[file tail $log]: $name is not a number: $value" }
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "[file tail $log]: $name is not a number: $value"
+            }
             dict set figures $name [expr {double($value)}]
         }
     }

@@ -214,6 +214,111 @@ check rules_refuse_bad_input {
     expect_error {exec tclsh layout/rules.tcl tests/cases/rules_missing.mag} "cannot read"
 }
 
+# model bench: SPICE numbers, extracted loads, logs, fits and the error figure
+namespace eval model_bench { source benches/model_vs_column.tcl }
+proc expect_near {got want tolerance what} {
+    if {abs($got - $want) > $tolerance} { error "$what is $got, expected $want" }
+}
+check model_spice_numbers {
+    expect_near [model_bench::spice_number 1.5f] 1.5e-15 1e-21 1.5f
+    expect_near [model_bench::spice_number 3.0e-16] 3.0e-16 1e-22 3.0e-16
+    expect_near [model_bench::spice_number 2Meg] 2e6 1e-6 2Meg
+    expect_error {model_bench::spice_number 1.5ff} "not a number"
+}
+check model_column_wiring {
+    set wiring [model_bench::net_capacitance tests/cases/model_caps.sp column {WL0 SAE bl Q}]
+    expect_near [dict get $wiring WL0] 1.75 1e-9 WL0
+    expect_near [dict get $wiring SAE] 2.75 1e-9 SAE
+    expect_near [dict get $wiring bl] 1.30 1e-9 bl
+    expect_near [dict get $wiring Q] 0.50 1e-9 Q
+}
+check model_column_wiring_refuses_bad_input {
+    expect_error {model_bench::net_capacitance tests/cases/model_caps.sp column {WL0 PCH_B}} "no capacitance on PCH_B"
+    expect_error {model_bench::net_capacitance tests/cases/model_caps.sp array {WL0}} "no subcircuit array"
+    expect_error {model_bench::net_capacitance tests/cases/model_caps_cut.sp column {WL0}} "cut short"
+    expect_error {model_bench::net_capacitance tests/cases/model_caps_garbled.sp column {WL0}} "not a number"
+    expect_error {model_bench::net_capacitance tests/cases/model_missing.sp column {WL0}} "cannot read"
+}
+set column_figures {gap_early split_early gap_late split_late}
+check model_log_figures {
+    set figures [model_bench::read_figures tests/cases/model_log_good.log $column_figures]
+    expect_near [dict get $figures gap_late] 0.10407 1e-12 gap_late
+    expect_near [dict get $figures split_early] 108.836 1e-9 split_early
+}
+check model_log_refuses_bad_input {
+    expect_error {model_bench::read_figures tests/cases/model_log_error.log $column_figures} "error"
+    expect_error {model_bench::read_figures tests/cases/model_log_timestep.log $column_figures} "Timestep too small"
+    expect_error {model_bench::read_figures tests/cases/model_log_garbled.log $column_figures} "not a number"
+    expect_error {model_bench::read_figures tests/cases/model_log_good.log {gap_early t_on}} "no t_on"
+    expect_error {model_bench::read_figures tests/cases/model_missing.log $column_figures} "cannot read"
+}
+check model_split_fit_either_order {
+    foreach points {{0.05 75.0 0.10 225.0} {0.10 225.0 0.05 75.0}} {
+        lassign [model_bench::fit_split {*}$points] slope start
+        expect_near $slope 3000.0 1e-6 "slope of $points"
+        expect_near $start 0.025 1e-9 "start of $points"
+    }
+}
+check model_split_fit_refuses_bad_points {
+    expect_error {model_bench::fit_split 0.05 75.0 0.05 120.0} "equal"
+    expect_error {model_bench::fit_split 0.05 225.0 0.10 75.0} "does not grow"
+}
+check model_sense_fit_either_order {
+    set t_high [expr {0.48 - 0.08 * log(4.0)}]
+    foreach points [list [list 50.0 0.48 200.0 $t_high] [list 200.0 $t_high 50.0 0.48]] {
+        lassign [model_bench::fit_sense {*}$points 50.0] t_ref tau
+        expect_near $t_ref 0.48 1e-9 "t_ref of $points"
+        expect_near $tau 0.08 1e-9 "tau of $points"
+    }
+    lassign [model_bench::fit_sense 50.0 0.48 200.0 $t_high 100.0] t_ref tau
+    expect_near $t_ref [expr {0.48 - 0.08 * log(2.0)}] 1e-9 "t_ref at 100 mV"
+}
+check model_sense_fit_refuses_bad_points {
+    expect_error {model_bench::fit_sense 50.0 0.40 200.0 0.48 50.0} "not faster"
+    expect_error {model_bench::fit_sense 50.0 0.48 50.0 0.40 50.0} "equal"
+    expect_error {model_bench::fit_sense 0.0 0.48 200.0 0.40 50.0} "positive"
+}
+check model_error_pct {
+    expect_near [model_bench::error_pct 1.65 1.50] 10.0 1e-9 "model above"
+    expect_near [model_bench::error_pct 1.35 1.50] 10.0 1e-9 "model below"
+    expect_near [model_bench::error_pct 68.5 137.0] 50.0 1e-9 "split at half"
+    expect_error {model_bench::error_pct 1.0 0.0} "not positive"
+}
+check model_trim_code {
+    expect_equal [model_bench::trim_code trim/codes.sp 0] [trim_code_for trim/codes.sp 0] "tt code"
+    expect_error {model_bench::trim_code tests/cases/model_codes_range.sp 0} "bad trim code"
+}
+
+# the model against its own equations, through the bench's testbench
+proc run_model {parameters} {
+    global scratch
+    set handle [open [file join $scratch model_parameters.sv] w]
+    puts $handle "module model_parameters;"
+    dict for {name value} $parameters { puts $handle "    defparam model_vs_column_tb.dut.$name = $value;" }
+    puts $handle "endmodule"
+    close $handle
+    set image [file join $scratch model_vs_column_tb.vvp]
+    exec iverilog -g2012 -o $image benches/model_vs_column_tb.sv [file join $scratch model_parameters.sv] \
+        model/clinch_array.sv rtl/seq.sv
+    set figures [dict create]
+    foreach line [split [exec vvp -n $image] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+set round_parameters {t_clk_acc 0.3 t_wlen 0.4 t_decode 0.1 t_line0 0.5 t_tap 0.04 s_split 2000.0
+    t_on 0.02 v_offset 10.0 t_sense_ref 0.4 tau_sense 0.08 v_sense_ref 50.0 t_out 0.1}
+check model_follows_its_equations {
+    set figures [run_model $round_parameters]
+    expect_near [dict get $figures model_split_mv] 200.0 1e-6 model_split_mv
+    expect_near [dict get $figures model_t_access_ns] [expr {1.42 - 0.08 * log(4.0)}] 0.0015 model_t_access_ns
+    expect_equal [dict get $figures read_failures] 0 read_failures
+}
+check model_reads_x_below_offset {
+    set figures [run_model [dict replace $round_parameters v_offset 250.0]]
+    expect_equal [dict get $figures read_failures] 2 read_failures
+}
+
 puts ""
 if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
 puts "$passed passed, $failed failed"

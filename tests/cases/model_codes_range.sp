@@ -1,0 +1,2 @@
+* trim codes with one out of range
+.param trim_code = {process_index == 0 ? 9 : 4}
