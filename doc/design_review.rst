@@ -145,7 +145,7 @@ Milestone 2 and 3 sections
      - Medium
      - A split with a turn-on time fitted on the extracted column; the model's split error held
        to a row of the project's own.
-     - Milestone 3 (the model is not built yet).
+     - model_vs_column (doc/model.md).
    * - M4
      - The supplies run only as horizontal Metal1 rails, so within one column VDD is two nets
        and VDDC about nine.
@@ -270,8 +270,12 @@ trim code 4, in build/verify of the lead's checkout).
      -
    * - M3
      - model_vs_column at tt with both errors; a copy of the model with the old equation.
-     - Milestone 3: the model is not built yet (signoff/pending, model and model_vs_column).
-     -
+     - The model's split is 106.6 mV against read_path's 137.0 (split_error_pct 22.2, row
+       model_split at most 25) and its access time 1.480 against 1.432 ns (3.4%). The copy
+       with the old equation gives 351 mV, an error of 156%, and fails model_split while its
+       access error is 3.2%.
+     - ``signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1``, with and
+       without tests/review/m3_old_split.patch
    * - M4
      - Column LVS with VDD, VDDC and VSS as single ports.
      - The column passes LVS with each supply one port, joined over the column by Metal4

@@ -50,7 +50,9 @@ what was simulated.
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
 | hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
 | supply_current, alternating R/W | 300 uA max | 275.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
-| model_agreement | 15% max | none | tt | no model yet | pending |
+| model_agreement | 15% max | 3.37% (1.480 against 1.432 ns) | tt | model and extracted column, `model_vs_column` (run of this branch, `signoff sim`) | met |
+| model_split (project's own) | 25% max | 22.2% (106.6 against 137.0 mV) | tt | the same run | met |
+| model_split_at_code (project's own) | 90 mV min | 106.6 mV | tt | the same run | met |
 | logic_bench, logic_reset, logic slack and route | 0 | none | | no bench or flow yet | pending |
 | retention_0v8 (stretch) | above 0 mV | 329.7 mV worst of 40 | tt | schematic, `retention` | met, gates nothing |
 | write_1v0_cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | whole macro, extracted column, `macro_checker` | met, gates nothing |
@@ -177,6 +179,7 @@ run of the same day on a clean clone, after a change to a review copy only, took
 | hold_leak | ff, 1.32 V, 125 C | 4.6 min |
 | supply_current | tt, 1.2 V, 25 C | 6.6 min |
 | sa_offset | tt, 40 samples | 5 to 7 s each, 3.8 min in all |
+| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 3.6 min |
 | snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each |
 | retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each |
 | column_read (signoff/column.toml, extracted column) | tt, ss, ff | 11 s each |
@@ -201,6 +204,7 @@ five corners in parallel), 37.9 min with the extracted column at tt while sharin
 | xschem/ | leaf schematics; `make netlists` writes build/netlist/*.spice |
 | spice/ | levels above the leaves: st8t_cell, column and array (typed out by scripts/gen_levels.tcl), clinch_core, clinch_array |
 | rtl/ | the access sequencer in SystemVerilog |
+| model/ | the real-number model of the macro (doc/model.md) |
 | benches/ | ngspice decks that signoff runs, the pattern tester for d_cosim |
 | trim/ | trim codes per process corner; codes.sp is written by scripts/write_codes.tcl from codes.csv |
 | scripts/ | synthesis and netlisting of the sequencer, generators, plots |

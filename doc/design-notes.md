@@ -202,3 +202,37 @@ of W0, written in the first cycle, stays on until 1.7 ns after the clock falls a
 bench's window for W0 opened 1.8 ns after that edge, on the tail of its fall. The windows for
 W0 and W15 now open 3 ns after the clock falls; the same run then gives 14.0 mV. In the reads
 of that run the word line was off before the clock fell.
+
+## Model
+
+**The first periphery deck took 7 minutes.** It loaded the control nets with 16 separate copies
+of each column's leaves and stepped at 10 ps with reltol 1e-4. The loads are now one instance
+of each leaf with m=16, and the deck runs with read_path's solver settings (gear, reltol 1e-3,
+KLU, 100 ps steps), which brought it to 15 to 30 s. Note that m on a subcircuit whose own
+subcircuits take no parameters stops ngspice with "Mismatch: 0 formal but 1 actual params", so
+each leaf is instantiated with m directly and the wiring capacitors sit at the top level.
+
+**The model's split was 44% below read_path's** (76 against 137 mV) with the block decks at
+reltol 1e-4. The same decks at read_path's settings put SAE 10 to 15 ps later against the word
+line, which is 30 to 45 mV of split at 3 mV/ps, so the block decks now use read_path's settings
+and the error is 22%. The rest of the gap is WLEN, which rises 10 ps later in the periphery
+deck than in the macro; its cause was not found.
+
+**The sense decision was timed at the wrong node.** With the StrongARM's output node at
+mid-rail as the decision, the time from there to Q still grew by 0.1 ns from a 200 mV to a
+50 mV input, so t_out was not a constant. The decision is now timed at HOLD_B, the SR latch's
+output, and HOLD_B to Q is 84 to 120 ps at either input.
+
+**The falling decision was not found.** `meas ... targ ... fall=1` counts edges from time zero,
+and the losing StrongARM node crosses mid-rail in the first decision too. The second
+decision's targets now carry td=10n.
+
+**Strings in ngspice `if` conditions compare as vectors.** `if $delay = late` never held, so
+both reads of the column deck used the early delay. The loops now run over numbers.
+
+**A bit cell drawn with narrow access devices does not move the split much.** With both access
+devices at 0.16 um instead of 0.30 um, the column deck's slope S fell by 15% (3071 to
+2627 mV/ns), the model's split at code 4 from 106.6 to 91.6 mV, and read_path's split moved
+from 137.0 to 138.6 mV. The split at SAE comes mostly from the StrongARM's kickback once SAE
+starts to rise, not from the cell current. The planted model fault is therefore a slower WLEN
+driver in ctrl (tests/faults/wlen_driver_narrow.patch), which delays the word line against SAE.

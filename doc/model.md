@@ -1,0 +1,98 @@
+# Real-number model
+
+model/clinch_array.sv is a real-number SystemVerilog model of the macro for Icarus Verilog
+(`iverilog -g2012`). It has the macro's pins, holds the 16 x 16 memory, and runs the access
+sequencer rtl/seq.sv unchanged for ACC, RD, WR, AQ and DQ. Each read is timed from the CLK
+rise by one equation a quantity, and each parameter is measured by a block simulation.
+
+| pin | direction | width |
+|---|---|---|
+| CLK, RST_N, EN, WE | in | 1 |
+| A | in | 4 |
+| D | in | 16 |
+| TRIM | in | 3 |
+| Q | out | 16 |
+
+Compile it with the sequencer:
+
+```
+iverilog -g2012 -o sim.vvp your_bench.sv model/clinch_array.sv rtl/seq.sv
+```
+
+## Equations
+
+| quantity | equation |
+|---|---|
+| ACC rise | t_acc = t_clk_acc |
+| word line | t_wl = t_acc + t_wlen + t_decode |
+| sense enable | t_sae = t_acc + t_line0 + (7 - TRIM) x t_tap |
+| split | V_split = s_split x max(0, t_sae - t_wl - t_on) |
+| read | Q takes the stored word when V_split > v_offset, else Q goes X |
+| sense time | t_sense = t_sense_ref + tau_sense x ln(v_sense_ref / V_split) |
+| access | t_q = t_sae + t_sense + t_out |
+
+A write stores D at t_acc. Q holds between reads and is X from power-up until the first read.
+A failed read drives Q to X at t_sae + t_out. The last read's t_q (from the CLK rise, in ns) and
+V_split (in mV) can be read as the real variables `t_q` and `v_split` of the model instance.
+
+## Parameters
+
+The defaults are the figures that `model_vs_column` measured at tt (1.2 V, 25 C, trim code 4),
+so a bench that instantiates the model without overrides gets the typical macro.
+
+| parameter | default | unit | measured on |
+|---|---|---|---|
+| t_clk_acc | 0.3719 | ns | mapped sequencer, CLK pin to ACC, mean of the two timed reads |
+| t_wlen | 0.4154 | ns | ctrl, ACC to WLEN |
+| t_decode | 0.1270 | ns | row_decoder, WLEN to the addressed word line |
+| t_line0 | 0.4873 | ns | ctrl and delay_line, ACC to SAE at code 7 |
+| t_tap | 0.03816 | ns | delay_line, (code 0 - code 7) / 7 |
+| s_split | 3071 | mV/ns | extracted column, split at SAE for two SAE delays |
+| t_on | 0.02468 | ns | extracted column, from the same two points |
+| v_offset | 13.01 | mV | sense_amp with the column's loads, bisected, magnitude |
+| t_sense_ref | 0.4813 | ns | sense_amp, SAE to HOLD_B at 50 mV |
+| tau_sense | 0.07853 | ns | sense_amp, from 50 and 200 mV |
+| v_sense_ref | 50 | mV | the first sense input |
+| t_out | 0.08399 | ns | sense_amp, HOLD_B to Q into 20 fF and one sg13g2_inv_1 |
+
+Every time is taken at 50% of the supply. The split fit gives s_split and t_on from two
+points, so s_split carries the whole bit-line capacitance, the devices and the sense
+amplifier's kickback included, and t_on the word line's rise. The offset is the nominal
+sense amplifier's with the column's unequal BL and BLB loads, not a mismatch figure.
+
+## Model against the extracted column
+
+`model_vs_column` (benches/model_vs_column.tcl) measures the parameters on four decks at its
+corner, runs read_path on the transistors with the extracted column and the corner's recorded
+trim code, then runs the model through the same sequence in Icarus (write W0 = 0000 and
+W15 = FFFF, read W15, read W0, read W15) and compares the last two reads.
+
+| deck | blocks | loads |
+|---|---|---|
+| benches/model_periphery.sp | mapped sequencer, ctrl, row_decoder, delay_line | 16 columns' leaves on the control nets and word lines, with the extracted wiring |
+| benches/model_column.sp | extracted column, fed by row_decoder and delay_line | the other 15 columns on WL and SAE |
+| benches/model_sense.sp | sense_amp, fed by delay_line | the column's bit-line devices and wiring, 15 more sense amplifiers on SAE, Q load |
+| benches/read_path.sp | whole macro | as in the row read_access |
+
+The periphery and column decks run with read_path's solver settings (gear, reltol 1e-3, KLU,
+100 ps steps). At reltol 1e-4 SAE falls 10 to 15 ps earlier against the word line, which is
+30 to 45 mV of split.
+
+Run at tt on one core (`signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1`):
+
+| figure | value |
+|---|---|
+| model_t_access_ns | 1.4800 |
+| column_t_access_ns | 1.4318 |
+| access_error_pct | 3.37 (row model_agreement, at most 15) |
+| model_split_mv | 106.55 (row model_split_at_code, at least 90) |
+| column_split_mv | 137.04 |
+| split_error_pct | 22.25 (row model_split, at most 25) |
+
+The bench took 3.6 min: 32 s for the periphery deck, 20 s for the column, 37 s for the sense
+amplifier and 126 s for read_path.
+
+The model's split is low because the periphery deck puts WLEN about 10 ps later than the
+macro does. The old equation V = I_read / C_BL x (t_sae - t_wl), with the cell's DC read
+current (82.7 uA) and the extracted bit-line wiring (14.0 fF), gives 351 mV against 137 mV, an
+error of 156%, while its access time is still within 3.2% (tests/review/m3_old_split.patch).
