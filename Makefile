@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS_SP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
+comma    := ,
 export PDK_ROOT PDK
 export TMPDIR ?= /tmp
 
@@ -15,7 +16,7 @@ SEQ_PORTS := clk rst_n en we a d acc rd wr aq dq
 
 COLUMN_LEAVES := st8t_half_plain st8t_half_st precharge_eq write_driver sense_amp
 
-.PHONY: crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
+.PHONY: trim crossings all netlists schematics periph-plots block-current seq cosim levels layout rules test checker march clean
 all: netlists seq cosim levels layout
 
 netlists: $(NETLISTS)
@@ -115,6 +116,15 @@ crossings: all
 	    --out $(BUILD)/crossings/$$b > $(BUILD)/crossings_$$b.log 2>&1; \
 	  echo "$$b: exit status $$?"; \
 	done
+
+# Trim search at every process corner, then the codes, codes.sp and the record; the record
+# is written even when a corner fails, and the codes only when every corner has one
+TRIM_CORNERS = tt,ss,ff,sf,fs
+TRIM_RUN = signoff sim scripts/trim.toml trim --corner $(TRIM_CORNERS) -j 5 --out $(BUILD)/trim_run
+trim: all
+	$(TRIM_RUN); status=$$?; \
+	  tclsh scripts/trim_record.tcl $(BUILD)/trim_run "$(TRIM_RUN)" $(subst $(comma), ,$(TRIM_CORNERS)) || exit 1; \
+	  exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -128,6 +128,78 @@ check committed_codes_match_csv {
     expect_equal $committed $built "trim/codes.sp"
 }
 
+# trim search
+source scripts/trim_search.tcl
+proc steps_of {case} { trim::read_steps tests/cases/trim_steps_$case.csv }
+check trim_first_code_four {
+    set steps [steps_of code4]
+    expect_equal [trim::first_code $steps scaled] 4 "scaled code"
+    expect_equal [trim::smallest_split $steps scaled 4] 104.7 "scaled split"
+    expect_equal [trim::smallest_split $steps nominal 4] 108.8 "nominal split"
+    expect_equal [trim::status_at $steps scaled 6 {1.08 125}] error "failed run"
+}
+check trim_smallest_split_either_order {
+    foreach case {worst_first worst_last} {
+        set steps [steps_of $case]
+        expect_equal [trim::first_code $steps] 4 "$case code"
+        expect_equal [trim::smallest_split $steps scaled 4] 95.5 "$case split"
+    }
+}
+check trim_refuses_three_of_four {
+    expect_equal [trim::first_code [steps_of three_ends]] 4 "code"
+}
+check trim_refuses_table_cut_short {
+    expect_error {trim::first_code [steps_of cut_short]} "code 5 has no failing end"
+}
+check trim_no_code {
+    expect_equal [trim::first_code [steps_of none]] -1 "code"
+    expect_error {trim::smallest_split [steps_of none] scaled 0} "no scaled split"
+}
+check trim_refuses_bad_tables {
+    expect_error {steps_of garbled} "cannot read"
+    expect_error {steps_of short_row} "cannot read"
+    expect_error {steps_of missing} "no such file"
+    expect_error {trim::first_code [steps_of false_pass]} "marked pass at 72.0"
+}
+check trim_end_status {
+    expect_equal [trim::end_status {split_mv 90.0} 0] pass "at the limit"
+    expect_equal [trim::end_status {split_mv 89.99} 0] short "below the limit"
+    expect_equal [trim::end_status {split_mv -120.0} 0] short "negative"
+    expect_equal [trim::end_status {split_mv 150.0} 1] error "failed run"
+    expect_equal [trim::end_status {t_access_ns 1.8} 0] error "no split"
+}
+check trim_wiring_factor {
+    expect_equal [trim::wiring_factor wcs] 1.1 "wcs"
+    expect_equal [trim::wiring_factor bcs] 0.9 "bcs"
+    expect_equal [trim::wiring_factor typ] 1.0 "typ"
+    expect_error {trim::wiring_factor ""} "unknown cap corner"
+}
+check trim_scales_column_wires_only {
+    lassign [trim::scale_wires [trim::read_text tests/cases/trim_column.spice] 1.1] text count
+    expect_equal $count 3 "wires scaled"
+    foreach {name value} {Cw0 1.1e-15 Cw1 2.75e-16 Cw2 3.3e-15 Cwire 1e-15} {
+        if {![regexp -line "^$name \\S+ \\S+ (\\S+)$" $text -> got]} { error "$name missing" }
+        if {abs($got - $value) > 1e-6 * $value} { error "$name is $got, expected $value" }
+    }
+    expect_error {trim::scale_wires [trim::read_text tests/cases/trim_column_garbled.spice] 1.1} "cannot read wire capacitor"
+    expect_error {trim::scale_wires [trim::read_text tests/cases/trim_column_no_wires.spice] 1.1} "no Cw wire capacitor"
+    expect_error {trim::scale_wires "* empty\n" 1.1} "no .subckt column"
+}
+check trim_header_at_end {
+    set header ".lib models mos_ss\n.temp -40\n.param vdd=1.08\n.param process_index=1\n"
+    set text [trim::header_at $header 1.32 125]
+    expect_equal [regexp -line {^\.temp 125$} $text] 1 "temperature"
+    expect_equal [regexp -line {^\.param vdd=1.32$} $text] 1 "supply"
+    expect_equal [regexp -all -line {^\.(temp|param vdd)} $text] 2 "lines"
+    expect_error {trim::header_at ".param vdd=1.08\n" 1.32 125} "0 .temp"
+}
+check trim_sets_code_in_deck {
+    set text [trim::set_code [trim::expand_deck benches/read_path.sp [pwd]] 6]
+    expect_equal [regexp -all -line {^\.param trim_use = 6$} $text] 1 "code line"
+    expect_equal [regexp -all {\$ROOT} $text] 0 "unexpanded ROOT"
+    expect_error {trim::set_code "* no code\n" 6} "0 trim_use lines"
+}
+
 # mapped sequencer to SPICE
 set cells_sp $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set seq_ports {clk rst_n en we a d acc rd wr aq dq}

@@ -1,0 +1,135 @@
+#!/usr/bin/env tclsh
+# Trim codes and record from a make trim run
+# Usage: tclsh scripts/trim_record.tcl RUN_FOLDER COMMAND CORNER...
+source [file join [file dirname [info script]] trim_search.tcl]
+
+set corners [lassign $argv run_folder command]
+if {$run_folder eq "" || $command eq "" || ![llength $corners]} {
+    puts stderr "usage: trim_record.tcl RUN_FOLDER COMMAND CORNER..."
+    exit 2
+}
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+
+proc read_summary {path} {
+    set summary [dict create]
+    foreach line [split [trim::read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\w+): (.*)$} $line -> name value]} { error "$path: cannot read '$line'" }
+        dict set summary $name $value
+    }
+    return $summary
+}
+
+proc show {value {unit ""}} {
+    if {$value eq ""} { return "none" }
+    return "$value$unit"
+}
+
+# Read each corner's step table and summary
+set failures {}
+foreach corner $corners {
+    set folder [file join $run_folder spec trim $corner]
+    set steps_path [file join $folder steps.csv]
+    set summary_path [file join $folder summary.txt]
+    if {![file exists $steps_path] || ![file exists $summary_path]} {
+        lappend failures "$corner: no step table or summary in $folder"
+        dict set results $corner {}
+        continue
+    }
+    set steps [trim::read_steps $steps_path]
+    set summary [read_summary $summary_path]
+    dict set results $corner [dict create steps $steps summary $summary]
+
+    # the code must be the step table's own choice
+    set code [dict get $summary code]
+    if {[trim::first_code $steps scaled] != $code} {
+        lappend failures "$corner: summary code $code differs from the step table's"
+    } elseif {$code < 0} {
+        lappend failures "$corner: no code passes at every end"
+    } elseif {![dict exists $summary march_bits_correct] || [dict get $summary march_bits_correct] ne "1280"
+              || [dict get $summary march_bits_read] ne "1280"} {
+        lappend failures "$corner: March C- at code $code failed"
+    }
+}
+
+# Record
+set lines {}
+lappend lines "# Sense-timing trim" ""
+lappend lines "`make trim` of $date ran, at each process corner and on one core a corner:" ""
+lappend lines "```" $command "```" ""
+lappend lines "For each corner, scripts/trim.tcl scales every wire capacitor (Cw) of the extracted column\
+by the corner's wiring factor (1.1 where the corner's cap is wcs, 0.9 at bcs, 1.0 at typ, design\
+review M5). It then steps TRIM from 7 down on the read_path deck with the scaled wiring, at 1.08 and\
+1.32 V and -40 and 125 C, and keeps the first code whose split_mv is 90 mV or more at all four. A\
+code is left at its first failing end, and the low supply at 125 C, the thinnest end, runs first.\
+At the chosen code the four ends run again with the nominal wiring, and March C- on the whole macro\
+(benches/march.sp, scaled wiring) confirms the code at the corner's own supply and temperature." ""
+lappend lines "## Codes" ""
+lappend lines "| corner | cap | factor | code | smallest split, scaled | smallest split, nominal | March C- | run time |"
+lappend lines "|---|---|---|---|---|---|---|---|"
+foreach corner $corners {
+    set result [dict get $results $corner]
+    if {$result eq ""} {
+        lappend lines "| $corner | | | none | | | | |"
+        continue
+    }
+    set summary [dict get $result summary]
+    foreach name {cap factor code split_scaled_mv split_nominal_mv march_bits_correct march_bits_read seconds} {
+        set $name [expr {[dict exists $summary $name] ? [dict get $summary $name] : ""}]
+    }
+    set march [expr {$march_bits_correct eq "" ? "not run" : "$march_bits_correct of $march_bits_read"}]
+    set minutes [format %.1f [expr {$seconds / 60.0}]]
+    lappend lines "| $corner | $cap | $factor | $code | [show $split_scaled_mv { mV}] | [show $split_nominal_mv { mV}] | $march | $minutes min |"
+}
+lappend lines ""
+if {[llength $failures]} {
+    lappend lines "Failures of this run:" ""
+    foreach failure $failures { lappend lines "- $failure" }
+    lappend lines ""
+}
+
+lappend lines "## Steps" ""
+lappend lines "Every run of every corner, in the order run. Splits are in mV, times in ns, run times in s\
+on one core. A failed run has no split, and its cause is given."
+foreach corner $corners {
+    set result [dict get $results $corner]
+    lappend lines "" "### $corner" ""
+    if {$result eq ""} {
+        lappend lines "No step table."
+        continue
+    }
+    lappend lines "| wiring | code | supply | temperature | split | t_access | t_sae | status | run time | cause |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    foreach step [dict get $result steps] {
+        dict with step {
+            lappend lines "| $wiring | $code | $vdd V | $temp C | $split_mv | $t_access_ns | $t_sae_ns | $status | $seconds | $cause |"
+        }
+    }
+    set summary [dict get $result summary]
+    if {[dict exists $summary march_seconds]} {
+        set cause [dict get $summary march_cause]
+        lappend lines "" "March C- at code [dict get $summary code]: [dict get $summary march_bits_correct]\
+of [dict get $summary march_bits_read] bits correct in [dict get $summary march_seconds] s[expr {$cause eq "" ? "" : " ($cause)"}]."
+    }
+}
+trim::write_text records/trim.md "[join $lines \n]\n"
+puts "trim_record: records/trim.md written"
+
+if {[llength $failures]} {
+    foreach failure $failures { puts stderr "trim_record: $failure" }
+    puts stderr "trim_record: trim/codes.csv left as it was"
+    exit 1
+}
+
+# Codes
+set rows [list process_index,corner,code,source]
+lappend rows "# Written by make trim ($command), $date, from its step tables (records/trim.md)."
+lappend rows "# The first code from 7 down whose split_mv is 90 mV or more at 1.08 and 1.32 V, -40 and 125 C,"
+lappend rows "# on the read_path deck with the extracted column's wiring scaled to the corner, confirmed by March C-."
+foreach corner $corners {
+    set summary [dict get [dict get $results $corner] summary]
+    lappend rows "[dict get $summary process_index],$corner,[dict get $summary code],make trim $date"
+}
+trim::write_text trim/codes.csv "[join $rows \n]\n"
+puts "trim_record: trim/codes.csv written"
+exec tclsh scripts/write_codes.tcl trim/codes.csv trim/codes.sp >@ stdout
