@@ -98,6 +98,28 @@ foreach corner $corners {
         lappend lines "No step table."
         continue
     }
+    set summary [dict get $result summary]
+    set code [dict get $summary code]
+
+    # the chosen code's splits with both wirings
+    if {$code >= 0} {
+        lappend lines "Split at code $code in mV, with the column's wiring scaled by [dict get $summary factor] and nominal:" ""
+        lappend lines "| supply | temperature | scaled | nominal |" "|---|---|---|---|"
+        foreach end $trim::ends {
+            set row [list [lindex $end 0] V [lindex $end 1] C]
+            foreach wiring {scaled nominal} {
+                set split none
+                foreach step [dict get $result steps] {
+                    if {[dict get $step wiring] eq $wiring && [dict get $step code] == $code && [trim::same_end $step $end]} {
+                        set split [show [dict get $step split_mv]]
+                    }
+                }
+                lappend row $split
+            }
+            lappend lines "| [lindex $end 0] V | [lindex $end 1] C | [lindex $row 4] | [lindex $row 5] |"
+        }
+        lappend lines ""
+    }
     lappend lines "| wiring | code | supply | temperature | split | t_access | t_sae | status | run time | cause |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach step [dict get $result steps] {
@@ -105,7 +127,6 @@ foreach corner $corners {
             lappend lines "| $wiring | $code | $vdd V | $temp C | $split_mv | $t_access_ns | $t_sae_ns | $status | $seconds | $cause |"
         }
     }
-    set summary [dict get $result summary]
     if {[dict exists $summary march_seconds]} {
         set cause [dict get $summary march_cause]
         lappend lines "" "March C- at code [dict get $summary code]: [dict get $summary march_bits_correct]\

@@ -200,6 +200,45 @@ check trim_sets_code_in_deck {
     expect_error {trim::set_code "* no code\n" 6} "0 trim_use lines"
 }
 
+# trim record and codes from a run folder, in a scratch tree
+proc run_record {summary} {
+    global scratch
+    set tree [file join $scratch trim_record_$summary]
+    file delete -force $tree
+    file mkdir $tree/scripts $tree/records $tree/trim
+    foreach script {trim_search.tcl trim_record.tcl write_codes.tcl} { file copy scripts/$script $tree/scripts }
+    foreach index {0 1 2 3 4} corner {tt ss ff sf fs} {
+        set folder $tree/run/spec/trim/$corner
+        file mkdir $folder
+        file copy tests/cases/trim_steps_code4.csv $folder/steps.csv
+        set text [trim::read_text tests/cases/trim_summary_$summary.txt]
+        regsub -line {^process_index: .*$} $text "process_index: $index" text
+        trim::write_text $folder/summary.txt $text
+    }
+    set exit_code 0
+    set here [pwd]
+    cd $tree
+    if {[catch {exec tclsh scripts/trim_record.tcl run "make trim" tt ss ff sf fs 2>@1} message options]} {
+        set exit_code [lindex [dict get $options -errorcode] 2]
+    }
+    cd $here
+    return [list $exit_code $tree]
+}
+check trim_record_writes_codes {
+    lassign [run_record code4] exit_code tree
+    expect_equal $exit_code 0 "exit status"
+    foreach index {0 1 2 3 4} { expect_equal [trim_code_for $tree/trim/codes.sp $index] 4 "code $index" }
+    set record [trim::read_text $tree/records/trim.md]
+    expect_equal [regexp -all -line {^\| 1.08 V \| 125 C \| 104.7 \| 108.8 \|$} $record] 5 "side by side rows"
+}
+check trim_record_refuses_bad_runs {
+    foreach summary {code5 march_short} {
+        lassign [run_record $summary] exit_code tree
+        expect_equal $exit_code 1 "$summary exit status"
+        if {[file exists $tree/trim/codes.csv]} { error "$summary wrote codes.csv" }
+    }
+}
+
 # mapped sequencer to SPICE
 set cells_sp $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set seq_ports {clk rst_n en we a d acc rd wr aq dq}

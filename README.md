@@ -62,6 +62,7 @@ Records of runs too long for CI, each with its command, are in records/:
 | records/march_tt.txt ... march_fs.txt | March C- (`make march CORNER=c`), whole macro, schematic column with estimated loads, five corners in parallel, one core each | 1280 of 1280 reads correct at tt, ss, ff, sf and fs |
 | records/march_tt_extracted.txt | March C- at tt after the whole macro moved to the extracted column | 1280 of 1280 |
 | records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff | one code moves the split by 98 to 138 mV; code 4 chosen at every corner |
+| records/trim.md | `make trim`: the trim search on the read_path deck with the column's wiring scaled to each corner (design review M5), nominal wiring beside it, and March C- at the chosen code, five corners in parallel, one core each | code 4 at every corner; smallest scaled split 93.7 mV (sf, 1.08 V, 125 C); ss 109.8 mV scaled against 120.6 nominal; 1280 of 1280 at every corner |
 | records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C | every seed that ran reads correctly; smallest split 65.7 mV (125 C), 6.8 mV above the sense amplifier's 6-sigma offset; 2 seeds at -40 C fail at the operating point (pending) |
 | records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C |
 | records/supply_breakdown.md | supply_current with each block on its own supply (design review M6) | 275.3 uA in all; ctrl and delay line 38.8 uA against the review's 30 (pending) |
@@ -193,6 +194,8 @@ specification sets their rows on the schematic.
 Not in CI: `make march` at one corner takes 30.7 to 32.9 min on one core (records/march_*.txt,
 five corners in parallel), 37.9 min with the extracted column at tt while sharing the machine;
 `make crossings` took 11.3 min on 2 cores.
+`make trim` took 66 min on 5 cores (61.5 to 65.2 min a corner, of which March C- 35.9 to 39.6 min),
+and writes trim/codes.csv, trim/codes.sp and records/trim.md.
 
 ## Layout of the tree
 

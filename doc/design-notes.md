@@ -202,3 +202,10 @@ of W0, written in the first cycle, stays on until 1.7 ns after the clock falls a
 bench's window for W0 opened 1.8 ns after that edge, on the tail of its fall. The windows for
 W0 and W15 now open 3 ns after the clock falls; the same run then gives 14.0 mV. In the reads
 of that run the word line was off before the clock fell.
+
+## Trim
+
+**The trim stopped after its first run.** The search asked, after each code, for the first code
+of the table that passes at every end, and that check refuses a table in which a higher code has
+no failing end, so it stopped on code 6, not yet run. The loop now stops at the first code that
+passes at every end, judged on that code alone, and the whole table is checked once at the end.
