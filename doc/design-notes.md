@@ -259,3 +259,10 @@ devices at 0.16 um instead of 0.30 um, the column deck's slope S fell by 15% (30
 from 137.0 to 138.6 mV. The split at SAE comes mostly from the StrongARM's kickback once SAE
 starts to rise, not from the cell current. The planted model fault is therefore a slower WLEN
 driver in ctrl (tests/faults/wlen_driver_narrow.patch), which delays the word line against SAE.
+
+## Trim
+
+**The trim stopped after its first run.** The search asked, after each code, for the first code
+of the table that passes at every end, and that check refuses a table in which a higher code has
+no failing end, so it stopped on code 6, not yet run. The loop now stops at the first code that
+passes at every end, judged on that code alone, and the whole table is checked once at the end.
