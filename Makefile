@@ -109,6 +109,7 @@ levels:
 	tclsh scripts/gen_levels.tcl $(BUILD)/levels
 	python3 scripts/gen_schematics.py $(BUILD)/schematics
 	tclsh scripts/gen_power_up.tcl $(BUILD)/power_up
+	tclsh scripts/gen_read_grid.tcl $(BUILD)/read_grid
 	@mkdir -p $(BUILD)/trim
 	tclsh scripts/write_codes.tcl trim/codes.csv $(BUILD)/trim/codes.sp
 

@@ -57,8 +57,36 @@ XDUT wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b
 
 * the other 15 columns on WL0 (cells hold 0) and WL15 (cells hold 1)
 .subckt word_line_load wl in_plain in_st vdd vss
-Xplain wl vdd in_plain plain vdd vss st8t_half_plain m=15
-Xst wl vdd in_st st vdd vss st8t_half_st m=15
+Xplain_0 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_1 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_2 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_3 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_4 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_5 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_6 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_7 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_8 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_9 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_10 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_11 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_12 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_13 wl vdd in_plain plain vdd vss st8t_half_plain
+Xplain_14 wl vdd in_plain plain vdd vss st8t_half_plain
+Xst_0 wl vdd in_st st vdd vss st8t_half_st
+Xst_1 wl vdd in_st st vdd vss st8t_half_st
+Xst_2 wl vdd in_st st vdd vss st8t_half_st
+Xst_3 wl vdd in_st st vdd vss st8t_half_st
+Xst_4 wl vdd in_st st vdd vss st8t_half_st
+Xst_5 wl vdd in_st st vdd vss st8t_half_st
+Xst_6 wl vdd in_st st vdd vss st8t_half_st
+Xst_7 wl vdd in_st st vdd vss st8t_half_st
+Xst_8 wl vdd in_st st vdd vss st8t_half_st
+Xst_9 wl vdd in_st st vdd vss st8t_half_st
+Xst_10 wl vdd in_st st vdd vss st8t_half_st
+Xst_11 wl vdd in_st st vdd vss st8t_half_st
+Xst_12 wl vdd in_st st vdd vss st8t_half_st
+Xst_13 wl vdd in_st st vdd vss st8t_half_st
+Xst_14 wl vdd in_st st vdd vss st8t_half_st
 .ends
 XLWL0 wl0 vdd 0 vdd 0 word_line_load
 XLWL15 wl15 0 vdd vdd 0 word_line_load
@@ -67,7 +95,21 @@ Cwl15 wl15 0 {15 * c_wl * 1e-15}
 
 * the other 15 columns on SAE
 Csae sae 0 {15 * c_sae * 1e-15}
-Xsae_load sae vdd vdd q_load vdd 0 sense_amp m=15
+Xsae_load_0 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_1 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_2 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_3 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_4 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_5 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_6 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_7 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_8 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_9 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_10 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_11 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_12 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_13 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_14 sae vdd vdd q_load vdd 0 sense_amp
 
 * output load: 20 fF of wire and one sg13g2_inv_1
 XCQ q 0 cparasitic C=20f

@@ -64,15 +64,105 @@ Xdecoder aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 
 Xline dl_in trim0 trim1 trim2 sae vdd 0 delay_line
 
 * The 16 columns as the periphery sees them: the leaves on their control nets and their
-* extracted wiring. The columns hold the same data, so one instance with m=16 stands for
-* them; each DQ bit drives its own write driver. Only WL0 and WL15 switch in this
+* extracted wiring. The columns hold the same data, so their leaves share nets, one
+* instance a column; each DQ bit drives its own write driver. Only WL0 and WL15 switch in this
 * sequence, so only they carry cells. Bit lines are held at the supply.
-Xprecharge pch_b vdd vdd vdd precharge_eq m=16
-Xsense sae vdd vdd q vdd 0 sense_amp m=16
-Xplain0 wl0 vdd vdd q0 vdd 0 st8t_half_plain m=16
-Xst0 wl0 vdd 0 qb0 vdd 0 st8t_half_st m=16
-Xplain15 wl15 vdd 0 q15 vdd 0 st8t_half_plain m=16
-Xst15 wl15 vdd vdd qb15 vdd 0 st8t_half_st m=16
+Xprecharge_0 pch_b vdd vdd vdd precharge_eq
+Xprecharge_1 pch_b vdd vdd vdd precharge_eq
+Xprecharge_2 pch_b vdd vdd vdd precharge_eq
+Xprecharge_3 pch_b vdd vdd vdd precharge_eq
+Xprecharge_4 pch_b vdd vdd vdd precharge_eq
+Xprecharge_5 pch_b vdd vdd vdd precharge_eq
+Xprecharge_6 pch_b vdd vdd vdd precharge_eq
+Xprecharge_7 pch_b vdd vdd vdd precharge_eq
+Xprecharge_8 pch_b vdd vdd vdd precharge_eq
+Xprecharge_9 pch_b vdd vdd vdd precharge_eq
+Xprecharge_10 pch_b vdd vdd vdd precharge_eq
+Xprecharge_11 pch_b vdd vdd vdd precharge_eq
+Xprecharge_12 pch_b vdd vdd vdd precharge_eq
+Xprecharge_13 pch_b vdd vdd vdd precharge_eq
+Xprecharge_14 pch_b vdd vdd vdd precharge_eq
+Xprecharge_15 pch_b vdd vdd vdd precharge_eq
+Xsense_0 sae vdd vdd q vdd 0 sense_amp
+Xsense_1 sae vdd vdd q vdd 0 sense_amp
+Xsense_2 sae vdd vdd q vdd 0 sense_amp
+Xsense_3 sae vdd vdd q vdd 0 sense_amp
+Xsense_4 sae vdd vdd q vdd 0 sense_amp
+Xsense_5 sae vdd vdd q vdd 0 sense_amp
+Xsense_6 sae vdd vdd q vdd 0 sense_amp
+Xsense_7 sae vdd vdd q vdd 0 sense_amp
+Xsense_8 sae vdd vdd q vdd 0 sense_amp
+Xsense_9 sae vdd vdd q vdd 0 sense_amp
+Xsense_10 sae vdd vdd q vdd 0 sense_amp
+Xsense_11 sae vdd vdd q vdd 0 sense_amp
+Xsense_12 sae vdd vdd q vdd 0 sense_amp
+Xsense_13 sae vdd vdd q vdd 0 sense_amp
+Xsense_14 sae vdd vdd q vdd 0 sense_amp
+Xsense_15 sae vdd vdd q vdd 0 sense_amp
+Xplain0_0 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_1 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_2 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_3 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_4 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_5 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_6 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_7 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_8 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_9 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_10 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_11 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_12 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_13 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_14 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xplain0_15 wl0 vdd vdd q0 vdd 0 st8t_half_plain
+Xst0_0 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_1 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_2 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_3 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_4 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_5 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_6 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_7 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_8 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_9 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_10 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_11 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_12 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_13 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_14 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xst0_15 wl0 vdd 0 qb0 vdd 0 st8t_half_st
+Xplain15_0 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_1 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_2 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_3 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_4 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_5 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_6 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_7 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_8 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_9 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_10 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_11 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_12 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_13 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_14 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xplain15_15 wl15 vdd 0 q15 vdd 0 st8t_half_plain
+Xst15_0 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_1 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_2 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_3 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_4 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_5 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_6 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_7 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_8 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_9 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_10 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_11 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_12 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_13 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_14 wl15 vdd vdd qb15 vdd 0 st8t_half_st
+Xst15_15 wl15 vdd vdd qb15 vdd 0 st8t_half_st
 Cwl0 wl0 0 {16 * c_wl * 1e-15}
 Cwl15 wl15 0 {16 * c_wl * 1e-15}
 Csae sae 0 {16 * c_sae * 1e-15}

@@ -24,10 +24,38 @@ Cbl bl 0 {c_bl * 1e-15}
 Cblb blb 0 {c_blb * 1e-15}
 Xprecharge vdd bl blb vdd precharge_eq
 Xwrite 0 0 bl blb vdd 0 write_driver
-Xhalf_bl_1 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain m=8
-Xhalf_bl_0 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain m=8
-Xhalf_blb_1 0 blb vdd cell_blb_1 vdd 0 st8t_half_st m=8
-Xhalf_blb_0 0 blb 0 cell_blb_0 vdd 0 st8t_half_st m=8
+Xhalf_bl_1_0 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_1 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_2 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_3 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_4 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_5 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_6 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_1_7 0 bl vdd cell_bl_1 vdd 0 st8t_half_plain
+Xhalf_bl_0_0 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_1 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_2 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_3 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_4 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_5 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_6 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_bl_0_7 0 bl 0 cell_bl_0 vdd 0 st8t_half_plain
+Xhalf_blb_1_0 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_1 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_2 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_3 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_4 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_5 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_6 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_1_7 0 blb vdd cell_blb_1 vdd 0 st8t_half_st
+Xhalf_blb_0_0 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_1 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_2 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_3 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_4 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_5 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_6 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
+Xhalf_blb_0_7 0 blb 0 cell_blb_0 vdd 0 st8t_half_st
 
 * sense enable from the delay line, as in the macro
 .param code=7
@@ -43,7 +71,21 @@ Xline dl_in trim0 trim1 trim2 sae vdd 0 delay_line
 
 * the other 15 columns on SAE: their sense amplifiers and wiring
 Csae sae 0 {16 * c_sae * 1e-15}
-Xsae_load sae vdd vdd q_load vdd 0 sense_amp m=15
+Xsae_load_0 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_1 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_2 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_3 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_4 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_5 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_6 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_7 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_8 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_9 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_10 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_11 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_12 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_13 sae vdd vdd q_load vdd 0 sense_amp
+Xsae_load_14 sae vdd vdd q_load vdd 0 sense_amp
 
 * device under test
 Xsa sae bl blb q vdd 0 sense_amp

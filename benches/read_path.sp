@@ -24,6 +24,11 @@ VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 * net before the first edge under KLU; a tenfold lower rshunt runs them, with figures equal to
 * the sparse solver's within 0.01 mV. Its 11 pA a node at 1.08 V is no figure of this bench.
 .option rshunt=1e11
+
+* The transient's step is bounded only by tran's 100 ps, which put SAE 84 ps late and the split
+* 63 mV high at ss, 1.08 V, -40 C, code 4. Corners of a source every 20 ps over the two timed
+* reads hold the split within 2 mV of runs at a 5 ps step, for about 1.5 min more a run.
+.include $ROOT/benches/read_grid.sp
 .csparam vsup = {vdd}
 .control
 save clk xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
