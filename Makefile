@@ -56,25 +56,17 @@ periph-plots: netlists
 	signoff sim signoff/clinch.toml periph_timing --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/periph-plots
 	python3 scripts/plot_periph.py $(PERIPH_RUNS)/tt $(PERIPH_RUNS)/ss $(PERIPH_RUNS)/ff
 
-# datasheet plots of the macro: the runs that they read, then the plot scripts (matplotlib);
-# the sweeps print missed rows at the codes that the trim refuses, so their status is not
-# checked here, and the plot script fails on any run without its figures
+# datasheet plots of the macro, after make trim (its steps are the split against TRIM): the
+# runs that the plots read, then the plot scripts (matplotlib)
 DATASHEET := $(BUILD)/datasheet
-SWEEPS := tt:1.2:25 ss:1.08:-40 ff:1.32:-40 sf:1.08:-40 fs:1.32:125
 datasheet-plots: all
-	@mkdir -p $(DATASHEET)
+	@test -d $(BUILD)/trim_run/spec/trim || { echo "datasheet-plots: run make trim first"; exit 1; }
 	signoff sim signoff/clinch.toml butterfly --corner tt,ss,ff,sf,fs --at vdd=1.08 -j 2 --out $(DATASHEET)/butterfly
-	@for point in $(SWEEPS); do \
-	  set -- $$(echo $$point | tr : ' '); \
-	  signoff sim signoff/clinch.toml read_path --corner $$1 --at trim_use=0,1,2,3,4,5,6,7 \
-	    --at vdd=$$2 --at temp=$$3 -j 2 --out $(DATASHEET)/sweep/$$1 > $(DATASHEET)/sweep_$$1.log 2>&1; \
-	  echo "split against TRIM at $$1: signoff sim exit status $$?"; \
-	done
 	signoff sim signoff/clinch.toml read_path --corner ss --at vdd=1.08 --at temp=-40 -j 1 --out $(DATASHEET)/read_ss
 	signoff sim signoff/clinch.toml sa_offset --corner tt --samples 40 -j 2
 	signoff sim signoff/clinch.toml sa_offset --corner ss --samples 0 -j 1 --out $(BUILD)/signoff/sense_ss
 	$(PYTHON) scripts/plot_datasheet.py butterfly $(DATASHEET)/butterfly
-	$(PYTHON) scripts/plot_datasheet.py split $(DATASHEET)/sweep
+	$(PYTHON) scripts/plot_datasheet.py split $(BUILD)/trim_run
 	$(PYTHON) scripts/plot_datasheet.py read $(DATASHEET)/read_ss/spec/read_path/ss_temp_-40.0_vdd_1.08
 	$(PYTHON) scripts/plot_sense_amp.py
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/column.gds doc/column_layout.png

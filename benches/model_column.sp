@@ -115,14 +115,14 @@ Xsae_load_14 sae vdd vdd q_load vdd 0 sense_amp
 XCQ q 0 cparasitic C=20f
 XIQ qn q vdd 0 sg13g2_inv_1
 
-* read_path's solver settings: they move SAE and the word line by 5 to 15 ps against
-* reltol=1e-4, which is 15 to 45 mV of split, so the blocks are timed as read_path times them
+* read_path's solver settings; a 10 ps step, because tran's default bound of the step put SAE
+* and the word line tens of ps late
 .option method=gear reltol=1e-3 klu rshunt=1e12
 .nodeset v(dl_in)=0
 
 .control
 save q wl0 wl15 sae xdut.bl xdut.blb
-tran 100p 72n
+tran 10p 72n
 let last = length(time) - 1
 if time[last] lt 71.9n
   echo "model_column: error: the transient stopped early"

@@ -185,8 +185,8 @@ Xwrite13 wden dq13 vdd vdd vdd 0 write_driver
 Xwrite14 wden dq14 vdd vdd vdd 0 write_driver
 Xwrite15 wden dq15 vdd vdd vdd 0 write_driver
 
-* read_path's solver settings: they move SAE and the word line by 5 to 15 ps against
-* reltol=1e-4, which is 15 to 45 mV of split, so the blocks are timed as read_path times them
+* read_path's solver settings; a 10 ps step, because tran's default bound of the step put SAE
+* and the word line tens of ps late
 .option method=gear reltol=1e-3 klu rshunt=1e12
 * the delay chain fails gmin stepping when cold: seed its input low
 .nodeset v(dl_in)=0
@@ -195,7 +195,7 @@ Xwrite15 wden dq15 vdd vdd vdd 0 write_driver
 save clk acc wlen wl0 wl15 sae
 let half = vsup / 2
 foreach pass 7
-  tran 100p 32n
+  tran 10p 32n
   let last = length(time) - 1
   if time[last] lt 31.9n
     echo "model_periphery: error: the transient stopped early"

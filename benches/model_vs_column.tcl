@@ -232,9 +232,6 @@ proc main {} {
         error "the model run failed: $message (see $folder/model.log)"
     }
     set model [read_figures $folder/model.log {model_t_access_ns model_split_mv read_failures}]
-    if {[dict get $model read_failures] != 0} {
-        error "the model read [dict get $model read_failures] words wrong"
-    }
 
     # figures
     foreach name [dict keys $parameters] {
@@ -244,13 +241,22 @@ proc main {} {
     set t_transistors [dict get $transistors t_access_ns]
     set split_model [dict get $model model_split_mv]
     set split_transistors [dict get $transistors split_mv]
+    set failures [dict get $model read_failures]
     puts "trim_code = $code"
-    puts "model_t_access_ns = [format %.4f $t_model]"
-    puts "column_t_access_ns = [format %.4f $t_transistors]"
+    puts "model_read_failures = $failures"
     puts "model_split_mv = [format %.2f $split_model]"
     puts "column_split_mv = [format %.2f $split_transistors]"
-    puts "access_error_pct = [format %.3f [error_pct $t_model $t_transistors]]"
+    puts "column_t_access_ns = [format %.4f $t_transistors]"
     puts "split_error_pct = [format %.3f [error_pct $split_model $split_transistors]]"
+
+    # A model that reads a word wrong has no access time, so its access error stays unprinted
+    # and the agreement row goes unmeasured, which fails it.
+    if {$failures != 0} {
+        puts "model_vs_column: the model read $failures words wrong: no access time"
+        return
+    }
+    puts "model_t_access_ns = [format %.4f $t_model]"
+    puts "access_error_pct = [format %.3f [error_pct $t_model $t_transistors]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -106,11 +106,10 @@ Second round
        a late AQ opens the old row. Slack rows time paths to the clock, not outputs against
        each other.
      - High
-     - RD and WR are flops of their own, so they settle one XOR ahead of ACC. The routed
-       netlist's data-to-data checks (AQ, DQ, RD and WR settled before ACC rises, at both
-       corners) belong to the sequencer's flow script, which is not built yet.
-     - The flow script's checks are on the pending list; read_path runs the mapped sequencer
-       as transistors.
+     - RD and WR are flops of their own, so they settle one XOR ahead of ACC. The sequencer's
+       flow script checks on the routed netlist, at both corners, that AQ, DQ, RD and WR settle
+       before ACC rises, and folds the margin into the setup slack.
+     - seq_flow's order check; read_path runs the mapped sequencer as transistors.
 
 Milestone 2 and 3 sections
 --------------------------
@@ -264,10 +263,14 @@ trim code 4, in build/verify of the lead's checkout).
      - ``scripts/review_case.sh r10_trim_zero macro_checker --corner tt --at vdd=1.2 --at
        temp=25``; records/trim_sweep.md
    * - S1
-     - RD and WR registered directly in rtl/seq.sv, one XOR ahead of ACC.
-     - In the RTL and the mapped netlist; the routed data-to-data checks belong to the
-       sequencer's flow script, which is not built yet (signoff/pending, seq_flow).
-     -
+     - seq_flow: the stock OpenROAD flow on rtl/seq.sv at the slow and fast corners with a 5%
+       derate; ACC's earliest rise (early derate) against the latest of AQ, DQ, RD and WR (late
+       derate) on the routed, extracted netlist.
+     - ACC rises 52 ps after the last of the others at slow (0.898 against 0.846 ns) and 24 ps
+       at fast (0.372 against 0.348 ns); setup_slack_ns takes the 24 ps, the worst of every
+       check (setup 0.950 ns at slow). Hold 0.142 ns, no routing violation.
+     - ``signoff sim signoff/clinch.toml seq_flow``, run of 2026-12-24 in a working copy;
+       doc/sequencer.md
    * - M3
      - model_vs_column at tt with both errors; a copy of the model with the old equation.
      - The model's split is 106.6 mV against read_path's 137.0 (split_error_pct 22.2, row

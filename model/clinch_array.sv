@@ -6,16 +6,16 @@ module clinch_array_model #(
     // Times in ns, voltages in mV, slope in mV/ns.
     parameter real t_clk_acc   = 0.3719,   // CLK rise to ACC, mapped sequencer
     parameter real t_wlen      = 0.4154,   // ACC to WLEN, ctrl
-    parameter real t_decode    = 0.1270,   // WLEN to word line, row_decoder
+    parameter real t_decode    = 0.1274,   // WLEN to word line, row_decoder
     parameter real t_line0     = 0.4873,   // ACC to SAE at code 7, ctrl and delay_line
     parameter real t_tap       = 0.03816,  // one trim step, delay_line
-    parameter real s_split     = 3071.0,   // bit-line split slope, extracted column
-    parameter real t_on        = 0.02468,  // word line 50% to the split's start, extracted column
+    parameter real s_split     = 3072.0,   // bit-line split slope, extracted column
+    parameter real t_on        = 0.02640,  // word line 50% to the split's start, extracted column
     parameter real v_offset    = 13.01,    // sense amplifier offset, nominal, worse side
-    parameter real t_sense_ref = 0.4813,   // SAE to the SR latch's switch at v_sense_ref
-    parameter real tau_sense   = 0.07853,  // regeneration time constant of the latch
+    parameter real t_sense_ref = 0.4814,   // SAE to the SR latch's switch at v_sense_ref
+    parameter real tau_sense   = 0.07861,  // regeneration time constant of the latch
     parameter real v_sense_ref = 50.0,     // input split of the first sense simulation
-    parameter real t_out       = 0.08399   // SR latch to Q, output inverter into its load
+    parameter real t_out       = 0.08400   // SR latch to Q, output inverter into its load
 ) (
     input  logic        CLK,
     input  logic        RST_N,

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Datasheet plots of the macro.
 
-Usage, from the project's root after make datasheet-runs:
+Usage, from the project's root:
   python3 scripts/plot_datasheet.py butterfly RUNS   (signoff sim ... butterfly --out RUNS)
-  python3 scripts/plot_datasheet.py split RUNS       (read_path sweeps, RUNS/CORNER)
+  python3 scripts/plot_datasheet.py split RUNS       (make trim's run folder, build/trim_run)
   python3 scripts/plot_datasheet.py read RUN         (one read_path run folder at ss)
 """
-import glob
+import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -19,8 +18,6 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-CORNER_POINTS = {"tt": "1.2 V, 25 C", "ss": "1.08 V, -40 C", "ff": "1.32 V, -40 C",
-                 "sf": "1.08 V, -40 C", "fs": "1.32 V, 125 C"}
 
 
 def load(path, columns):
@@ -30,13 +27,6 @@ def load(path, columns):
     if data.ndim != 2 or data.shape[1] != columns or len(data) < 10:
         raise SystemExit(f"plot_datasheet: {path} is not a table of {columns} columns")
     return data
-
-
-def figure_value(log, name):
-    match = re.search(rf"^{name} = (\S+)", open(log).read(), re.M)
-    if not match:
-        raise SystemExit(f"plot_datasheet: no {name} in {log}")
-    return float(match.group(1))
 
 
 # butterfly of the two halves at 1.08 V, each corner
@@ -61,30 +51,32 @@ def butterfly(runs):
     fig.savefig("doc/butterfly_1v08.png")
 
 
-# split and access against the code, each corner at its own supply and temperature
+# split against the code from make trim's steps, each corner at 1.08 V and 125 C
 def split(runs):
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for corner in CORNERS:
-        codes, splits, access = [], [], []
-        for code in range(8):
-            pattern = os.path.join(runs, corner, "spec", "read_path", f"{corner}_*trim_use_{code}*",
-                                   "run.log")
-            logs = glob.glob(pattern)
-            if len(logs) != 1:
-                raise SystemExit(f"plot_datasheet: {len(logs)} runs match {pattern}")
-            codes.append(code)
-            splits.append(figure_value(logs[0], "split_mv"))
-            access.append(figure_value(logs[0], "t_access_ns"))
-        label = f"{corner}, {CORNER_POINTS[corner]}"
-        left.plot(codes, splits, marker="o", label=label)
-        right.plot(codes, access, marker="o", label=label)
+        path = os.path.join(runs, "spec", "trim", corner, "steps.csv")
+        if not os.path.exists(path):
+            raise SystemExit(f"plot_datasheet: missing {path}")
+        rows = list(csv.DictReader(open(path)))
+        if not rows:
+            raise SystemExit(f"plot_datasheet: {path} holds no steps")
+        low_hot = [row for row in rows if row["wiring"] == "scaled" and row["status"] != "error"
+                   and float(row["vdd"]) == 1.08 and float(row["temp"]) == 125]
+        if len(low_hot) < 2:
+            raise SystemExit(f"plot_datasheet: {path} has fewer than two codes at 1.08 V, 125 C")
+        codes = [int(row["code"]) for row in low_hot]
+        left.plot(codes, [float(row["split_mv"]) for row in low_hot], marker="o", label=corner)
+        right.plot(codes, [float(row["t_access_ns"]) for row in low_hot], marker="o",
+                   label=corner)
     left.axhline(90, color="black", linestyle=":", linewidth=1)
     left.set_xlabel("TRIM")
     left.set_ylabel("smallest split at SAE (mV)")
     right.set_xlabel("TRIM")
     right.set_ylabel("read access (ns)")
     left.legend(fontsize=7)
-    fig.suptitle("read_path on the extracted column", fontsize=9)
+    fig.suptitle("make trim's steps at 1.08 V, 125 C: read_path, extracted column, wiring "
+                 "scaled to the corner", fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/split_vs_trim.png")
 

@@ -195,6 +195,19 @@ so does KLU with rshunt of 1e11 instead of 1e12, with the same figures to 0.01 m
 1.875 ns at code 3). read_path now sets rshunt to 1e11 after the shared pin file; the other
 whole-macro benches keep 1e12, because hold_leak and supply_current measure current.
 
+**read_path's split read 63 mV high, and code 4 missed the row at ss.** The transient's step
+was bounded only by tran's 100 ps, and with ngspice's default trtol of 7 the step reached that
+bound on the delay line's edges, so every stage came late and SAE with it. At ss, 1.08 V, -40 C
+and code 4, the split at SAE was 131.9 mV with the 100 ps bound, 95.0 with 20 ps, 75.9 with
+10 ps and 69.7 with 5 ps, and SAE came 1.579, 1.520, 1.501 and 1.496 ns after the clock.
+reltol=1e-4 at 10 ps gave the same 75.9 mV, and trtol=1 at 100 ps gave 89.7. The datasheet's
+waveform run, at 10 ps, showed it: 88 mV on column 0 where read_path had printed 131.9 as the
+smallest. read_path now includes a source with a corner every 20 ps over the two timed reads
+(benches/read_grid.sp), which bounds the step there: 69.9 mV, within 2 mV of the 5 ps run, in
+3.6 min against 2.1. The sweep of records/trim_sweep.md, the mismatch and crossed-corner records
+and the first `make trim` were all taken before the grid and read high; `make trim` was run
+again with it. The model's block decks now step at 10 ps.
+
 **A 0 V ammeter in the sequencer's supply stalled supply_current.** The first copy for the
 design-review case R4 put a 0 V source between the macro supply and the sequencer's supply pin.
 That run did not finish within the bench's 30-minute time-out, twice, against 8 minutes for the
@@ -229,17 +242,14 @@ of that run the word line was off before the clock fell.
 ## Model
 
 **The first periphery deck took 7 minutes.** It loaded the control nets with 16 separate copies
-of each column's leaves and stepped at 10 ps with reltol 1e-4. The loads are now one instance
-of each leaf with m=16, and the deck runs with read_path's solver settings (gear, reltol 1e-3,
-KLU, 100 ps steps), which brought it to 15 to 30 s. Note that m on a subcircuit whose own
-subcircuits take no parameters stops ngspice with "Mismatch: 0 formal but 1 actual params", so
-each leaf is instantiated with m directly and the wiring capacitors sit at the top level.
+of each column's leaves and stepped at 10 ps with reltol 1e-4. A version with one instance of
+each leaf and m=16 ran in 15 to 30 s, but m on a subcircuit of the project's own can be dropped
+by ngspice without a word, so the copies are separate instances again, at reltol 1e-3 with KLU.
 
 **The model's split was 44% below read_path's** (76 against 137 mV) with the block decks at
-reltol 1e-4. The same decks at read_path's settings put SAE 10 to 15 ps later against the word
-line, which is 30 to 45 mV of split at 3 mV/ps, so the block decks now use read_path's settings
-and the error is 22%. The rest of the gap is WLEN, which rises 10 ps later in the periphery
-deck than in the macro; its cause was not found.
+a 10 ps step. The block decks were moved to read_path's 100 ps bound, which brought the error to
+22%, before read_path itself was found to read 63 mV high with that bound (Benches and
+simulation). With read_path's time grid, the block decks are back at a 10 ps step.
 
 **The sense decision was timed at the wrong node.** With the StrongARM's output node at
 mid-rail as the decision, the time from there to Q still grew by 0.1 ns from a 200 mV to a

@@ -37,23 +37,23 @@ V_split (in mV) can be read as the real variables `t_q` and `v_split` of the mod
 
 ## Parameters
 
-The defaults are the figures that `model_vs_column` measured at tt (1.2 V, 25 C, trim code 4),
+The defaults are the figures that `model_vs_column` measured at tt (1.2 V, 25 C),
 so a bench that instantiates the model without overrides gets the typical macro.
 
 | parameter | default | unit | measured on |
 |---|---|---|---|
 | t_clk_acc | 0.3719 | ns | mapped sequencer, CLK pin to ACC, mean of the two timed reads |
 | t_wlen | 0.4154 | ns | ctrl, ACC to WLEN |
-| t_decode | 0.1270 | ns | row_decoder, WLEN to the addressed word line |
+| t_decode | 0.1274 | ns | row_decoder, WLEN to the addressed word line |
 | t_line0 | 0.4873 | ns | ctrl and delay_line, ACC to SAE at code 7 |
 | t_tap | 0.03816 | ns | delay_line, (code 0 - code 7) / 7 |
-| s_split | 3071 | mV/ns | extracted column, split at SAE for two SAE delays |
-| t_on | 0.02468 | ns | extracted column, from the same two points |
+| s_split | 3072 | mV/ns | extracted column, split at SAE for two SAE delays |
+| t_on | 0.02640 | ns | extracted column, from the same two points |
 | v_offset | 13.01 | mV | sense_amp with the column's loads, bisected, magnitude |
-| t_sense_ref | 0.4813 | ns | sense_amp, SAE to HOLD_B at 50 mV |
-| tau_sense | 0.07853 | ns | sense_amp, from 50 and 200 mV |
+| t_sense_ref | 0.4814 | ns | sense_amp, SAE to HOLD_B at 50 mV |
+| tau_sense | 0.07861 | ns | sense_amp, from 50 and 200 mV |
 | v_sense_ref | 50 | mV | the first sense input |
-| t_out | 0.08399 | ns | sense_amp, HOLD_B to Q into 20 fF and one sg13g2_inv_1 |
+| t_out | 0.08400 | ns | sense_amp, HOLD_B to Q into 20 fF and one sg13g2_inv_1 |
 
 Every time is taken at 50% of the supply. The split fit gives s_split and t_on from two
 points, so s_split carries the whole bit-line capacitance, the devices and the sense

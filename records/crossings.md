@@ -1,5 +1,10 @@
 # Crossed corners
 
+Note that the read_path runs below were made before read_path bounded its step over the timed
+reads (design notes, Benches and simulation): their splits read high, by 63 mV at ss, 1.08 V,
+-40 C and code 4, and they are not repeated here. The other benches are DC sweeps or step at
+20 ps or less.
+
 Each block's shortest bench at four crossed corners, from scripts/crossings.toml, a
 configuration of the project's own that CI does not run. Its rows repeat the specification's
 limits for these benches. Command: `make crossings`, which runs, for each bench B of snm,

@@ -1,5 +1,9 @@
 # Macro mismatch on read_path
 
+Note that these runs were made before read_path bounded its step over the timed reads (design
+notes, Benches and simulation): their splits read high, by 63 mV at ss, 1.08 V, -40 C and code 4
+in the nominal run, and they are not repeated here.
+
 Run: `signoff sim signoff/clinch.toml read_path --corner ss --samples 10 --at vdd=1.08 --at temp=-40,125 -j 3 --out build/mismatch`,
 2026-12-24, on the extracted column with trim code 4 (trim/codes.sp). Each sample draws the kit's
 mismatch models (mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch) with ngspice's fixed seed

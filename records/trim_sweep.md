@@ -1,5 +1,9 @@
 # Bit-line split against the trim code
 
+Note that these runs were made before read_path bounded its step over the timed reads (design
+notes, Benches and simulation): their splits read high, by 63 mV at ss, 1.08 V, -40 C and code 4,
+and SAE and the access times late. records/trim.md holds the search made with the time grid.
+
 The read_path deck, run with each TRIM code in turn (`trim_use` overrides the corner's recorded
 code), on the extracted column: split_mv is the bit-line differential at each sense
 amplifier's inputs when SAE crosses mid-rail, signed toward the stored data, smallest over the
