@@ -247,7 +247,14 @@ proc main {} {
     puts "model_split_mv = [format %.2f $split_model]"
     puts "column_split_mv = [format %.2f $split_transistors]"
     puts "column_t_access_ns = [format %.4f $t_transistors]"
-    puts "split_error_pct = [format %.3f [error_pct $split_model $split_transistors]]"
+
+    # A split at or below zero on the transistors has no relative error: the split row stays
+    # unmeasured, which fails it, while the model's own figures stand.
+    if {$split_transistors > 0} {
+        puts "split_error_pct = [format %.3f [error_pct $split_model $split_transistors]]"
+    } else {
+        puts "model_vs_column: read_path's split is not positive: no split error"
+    }
 
     # A model that reads a word wrong has no access time, so its access error stays unprinted
     # and the agreement row goes unmeasured, which fails it.

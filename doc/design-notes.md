@@ -266,9 +266,12 @@ both reads of the column deck used the early delay. The loops now run over numbe
 **A bit cell drawn with narrow access devices does not move the split much.** With both access
 devices at 0.16 um instead of 0.30 um, the column deck's slope S fell by 15% (3071 to
 2627 mV/ns), the model's split at code 4 from 106.6 to 91.6 mV, and read_path's split moved
-from 137.0 to 138.6 mV. The split at SAE comes mostly from the StrongARM's kickback once SAE
-starts to rise, not from the cell current. The planted model fault is therefore a slower WLEN
-driver in ctrl (tests/faults/wlen_driver_narrow.patch), which delays the word line against SAE.
+from 137.0 to 138.6 mV. Those runs were made with the 100 ps bound on the step, which put SAE
+late (Benches and simulation), so read_path's split then held the StrongARM's kickback as SAE
+started to rise. The planted model fault is a slower WLEN driver in ctrl
+(tests/faults/wlen_driver_narrow.patch), which delays the word line against SAE. Drawn at 2 um
+instead of 3 um, it took 53 mV off the model's split at code 3 (164.5 mV, still above 90), so
+the patch draws it at 1 um, where the word line comes after SAE.
 
 ## Trim
 

@@ -74,9 +74,10 @@ W15 = FFFF, read W15, read W0, read W15) and compares the last two reads.
 | benches/model_sense.sp | sense_amp, fed by delay_line | the column's bit-line devices and wiring, 15 more sense amplifiers on SAE, Q load |
 | benches/read_path.sp | whole macro | as in the row read_access |
 
-The periphery and column decks run with read_path's solver settings (gear, reltol 1e-3, KLU,
-100 ps steps). At reltol 1e-4 SAE falls 10 to 15 ps earlier against the word line, which is
-30 to 45 mV of split.
+The periphery and column decks run with read_path's solver settings (gear, reltol 1e-3, KLU)
+at a 10 ps step, and read_path bounds its step over the timed reads with its time grid. With
+tran's default bound of 100 ps, SAE came tens of ps late in every deck and read_path's split
+read 63 mV high at ss.
 
 Run at tt on one core (`signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1`):
 

@@ -1,4 +1,9 @@
-# Sense-timing trim
+# Sense-timing trim, first run
+
+Note that this first run of `make trim` was made before read_path bounded its step over the
+timed reads (design notes, Benches and simulation): its splits read high, and code 4 passed where
+the run of records/trim.md, with the time grid, refuses it at tt, ss and sf. Its codes are not
+used.
 
 `make trim` of 2026-12-24 ran, at each process corner and on one core a corner:
 
