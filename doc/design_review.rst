@@ -236,7 +236,10 @@ trim code 4, in build/verify of the lead's checkout).
        (1.2 V, 25 C), ss (1.08 V, -40 C) and ff (1.32 V, -40 C).
      - One code moves the split by 98 to 138 mV between codes 2 and 5 and SAE by 19 to 101 ps;
        the 90 mV crossing at tt lies between codes 4 and 5; code 0 reads at tt, ss, ff, sf and
-       fs. Code 4 is chosen at every corner: 93.7 to 165.6 mV over the 20 ends.
+       fs. Code 4 was chosen at every corner: 93.7 to 165.6 mV over the 20 ends. These runs
+       were made before read_path bounded its step over the timed reads, and their splits
+       read high (63 mV at ss, code 4); make trim, with the bound, chose codes 3 and 4
+       (records/trim.md, under M5).
      - records/trim_sweep.md, with its commands
    * - R8, M2
      - Bench times, one core a run; macro_checker and read_path at ss timed once on one core
@@ -286,9 +289,13 @@ trim code 4, in build/verify of the lead's checkout).
      - ``signoff run signoff/column.toml``
    * - M5
      - The trim record with each corner's split at the chosen code, nominal and scaled wiring.
-     - Milestone 3: make trim is not built yet (signoff/pending, trim). The thinnest margin
-       today is sf at 1.08 V, 125 C: 93.7 mV.
-     -
+     - ss (wiring 1.1) at code 3: 168.4 mV scaled against 182.5 nominal at its thinnest end
+       (1.08 V, 125 C), 8% lower, twice the review's estimate of 4%. ff (wiring 0.9) at code 4:
+       107.6 mV scaled against 94.3 nominal. tt, sf and fs carry the nominal wiring. Codes: tt 3,
+       ss 3, ff 4, sf 3, fs 4; the smallest split of all is 91.2 mV at fs, 1.08 V, -40 C.
+       A first run, before read_path bounded its step, chose code 4 everywhere on splits that
+       read high (records/trim_first_run.md).
+     - ``make trim``; records/trim.md
    * - M6
      - supply_current at tt with each block on its own supply, before and after the repairs.
      - Before (first cut): sequencer 87.0, columns 117.5, ctrl 42.3, delay line 19.2, decoder

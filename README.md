@@ -141,9 +141,14 @@ make test
 `make seq-bench` runs the sequencer's bench and reset test, and `make seq-flow` places and
 routes the sequencer and prints its slack (doc/sequencer.md).
 
-Runs too long for CI write their records into records/: `make march CORNER=ss` (March C- on the
-whole macro at one corner, about 31 to 38 min on one core) and `make crossings` (each block's
-shortest bench at the crossed corners, about 11 min on 2 cores).
+Runs too long for CI write their records into records/: `make trim` (the production trim at
+every process corner, with March C- at each chosen code, about 80 min on 5 cores), `make march
+CORNER=ss` (March C- on the whole macro at one corner, about 31 to 38 min on one core) and `make
+crossings` (each block's shortest bench at the crossed corners, about 11 min on 2 cores).
+
+`make datasheet-plots`, after `make trim`, runs the simulations behind the datasheet's plots and
+draws them into doc/ with matplotlib (`python3 -m pip install matplotlib`, or `PYTHON=` a Python
+that has it; the layout plot uses the klayout module of `$PYTHON_EXE`).
 
 ## Sign-off
 
