@@ -276,12 +276,13 @@ trim code 4, in build/verify of the lead's checkout).
        doc/sequencer.md
    * - M3
      - model_vs_column at tt with both errors; a copy of the model with the old equation.
-     - The model's split is 106.6 mV against read_path's 137.0 (split_error_pct 22.2, row
-       model_split at most 25) and its access time 1.480 against 1.432 ns (3.4%). The copy
-       with the old equation gives 351 mV, an error of 156%, and fails model_split while its
-       access error is 3.2%.
-     - ``signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1``, with and
-       without tests/review/m3_old_split.patch
+     - At code 3 the model's split is 198.8 mV against read_path's 225.1 (split_error_pct
+       11.7, row model_split at most 25) and its access time 1.456 against 1.434 ns (1.5%).
+       The copy with the old equation (I_read 82.7 uA, C_BL 14.0 fF) gives 521.4 mV, an
+       error of 131.7%, and fails model_split while its access error is 3.7%.
+     - CI run of 2026-12-25 (``signoff run signoff/clinch.toml``); the copy with
+       ``signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1`` and
+       tests/review/m3_old_split.patch, run of 2026-12-25 with the same codes
    * - M4
      - Column LVS with VDD, VDDC and VSS as single ports.
      - The column passes LVS with each supply one port, joined over the column by Metal4

@@ -4,13 +4,13 @@
 module clinch_array_model #(
     // Defaults are the figures that benches/model_vs_column.tcl measured at tt (1.2 V, 25 C).
     // Times in ns, voltages in mV, slope in mV/ns.
-    parameter real t_clk_acc   = 0.3719,   // CLK rise to ACC, mapped sequencer
-    parameter real t_wlen      = 0.4154,   // ACC to WLEN, ctrl
-    parameter real t_decode    = 0.1274,   // WLEN to word line, row_decoder
-    parameter real t_line0     = 0.4873,   // ACC to SAE at code 7, ctrl and delay_line
+    parameter real t_clk_acc   = 0.3738,   // CLK rise to ACC, mapped sequencer
+    parameter real t_wlen      = 0.4112,   // ACC to WLEN, ctrl
+    parameter real t_decode    = 0.1262,   // WLEN to word line, row_decoder
+    parameter real t_line0     = 0.4728,   // ACC to SAE at code 7, ctrl and delay_line
     parameter real t_tap       = 0.03816,  // one trim step, delay_line
-    parameter real s_split     = 3072.0,   // bit-line split slope, extracted column
-    parameter real t_on        = 0.02640,  // word line 50% to the split's start, extracted column
+    parameter real s_split     = 3254.0,   // bit-line split slope, extracted column
+    parameter real t_on        = 0.02698,  // word line 50% to the split's start, extracted column
     parameter real v_offset    = 13.01,    // sense amplifier offset, nominal, worse side
     parameter real t_sense_ref = 0.4814,   // SAE to the SR latch's switch at v_sense_ref
     parameter real tau_sense   = 0.07861,  // regeneration time constant of the latch

@@ -30,7 +30,7 @@ high phase is the access and its low phase restores the bit lines.
 
 ## Results
 
-Runs are those of `signoff run signoff/clinch.toml` in the CI run of 2026-12-24 on a clean
+Runs are those of `signoff run signoff/clinch.toml` in the CI run of 2026-12-25 on a clean
 clone (.ci/run, the run of the Run times section), unless another command is named.
 macro_checker and read_path simulate the drawn column's extraction (the configuration's column
 cell); the decoder, ctrl, delay line and sequencer are schematics, and the benches whose rows the
@@ -43,16 +43,16 @@ what was simulated.
 |---|---|---|---|---|---|
 | function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | whole macro, extracted column, `macro_checker` | met |
 | checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | whole macro, extracted column, `macro_checker` | met |
-| read_access, clock to last Q, trim code 4 | 5.0 ns max | 2.351 ns | ss, 1.08 V, -40 C (2.344 at 125 C) | extracted column, `read_path` | met |
+| read_access, clock to last Q, recorded code (3 at ss) | 5.0 ns max | 2.327 ns | ss, 1.08 V, 125 C (2.309 at -40 C) | extracted column, `read_path` | met |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
-| bitline_split at SAE, trim code 4 | 90 mV min | 93.7 mV | sf, 1.08 V, 125 C (worst of 20) | extracted column, `read_path` | met |
+| bitline_split at SAE, recorded codes (tt 3, ss 3, ff 4, sf 3, fs 4) | 90 mV min | 91.2 mV | fs, 1.08 V, -40 C (worst of 20) | extracted column, `read_path` | met |
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
 | hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
-| supply_current, alternating R/W | 300 uA max | 275.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
-| model_agreement | 15% max | 3.37% (1.480 against 1.432 ns) | tt | model and extracted column, `model_vs_column` (run of this branch, `signoff sim`) | met |
-| model_split (project's own) | 25% max | 22.2% (106.6 against 137.0 mV) | tt | the same run | met |
-| model_split_at_code (project's own) | 90 mV min | 106.6 mV | tt | the same run | met |
+| supply_current, alternating R/W | 300 uA max | 273.0 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
+| model_agreement | 15% max | 1.51% (1.456 against 1.434 ns) | tt | model and extracted column, `model_vs_column` | met |
+| model_split (project's own) | 25% max | 11.7% (198.8 against 225.1 mV) | tt | the same run | met |
+| model_split_at_code (project's own) | 90 mV min | 198.8 mV | tt | the same run | met |
 | logic_bench: failed checks of the sequencer bench around the model | 0 | 0 (810 reads checked) | none | model and sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_reset: sequencer output bits unknown after reset | 0 | 0 of 23 | none | sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_setup_slack, with ACC rising after AQ, DQ, RD and WR | 0 ns min | 0.024 ns (order at fast; 0.950 ns worst check at slow) | slow and fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
@@ -67,16 +67,17 @@ Records of runs too long for CI, each with its command, are in records/:
 |---|---|---|
 | records/march_tt.txt ... march_fs.txt | March C- (`make march CORNER=c`), whole macro, schematic column with estimated loads, five corners in parallel, one core each | 1280 of 1280 reads correct at tt, ss, ff, sf and fs |
 | records/march_tt_extracted.txt | March C- at tt after the whole macro moved to the extracted column | 1280 of 1280 |
-| records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff | one code moves the split by 98 to 138 mV; code 4 chosen at every corner |
-| records/trim.md | `make trim`: the trim search on the read_path deck with the column's wiring scaled to each corner (design review M5), nominal wiring beside it, and March C- at the chosen code, five corners in parallel, one core each | code 4 at every corner; smallest scaled split 93.7 mV (sf, 1.08 V, 125 C); ss 109.8 mV scaled against 120.6 nominal; 1280 of 1280 at every corner |
-| records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C | every seed that ran reads correctly; smallest split 65.7 mV (125 C), 6.8 mV above the sense amplifier's 6-sigma offset; 2 seeds at -40 C fail at the operating point (pending) |
-| records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C |
+| records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff, before read_path bounded its step over the timed reads | one code moves the split by about 100 mV; these splits read high (63 mV at ss, code 4) and are not used |
+| records/trim.md | `make trim`: the trim search on the read_path deck with the column's wiring scaled to each corner (design review M5), nominal wiring beside it, and March C- at the chosen code, five corners in parallel, one core each | codes tt 3, ss 3, ff 4, sf 3, fs 4; smallest split 91.2 mV (fs, 1.08 V, -40 C); ss 168.4 mV scaled against 182.5 nominal; 1280 of 1280 at every corner |
+| records/trim_first_run.md | the first `make trim`, before read_path bounded its step | code 4 everywhere on splits that read high; not used |
+| records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C, code 3 | every seed that ran reads correctly; smallest split 107.9 mV (seed 9, -40 C), 49.0 mV above the sense amplifier's 6-sigma offset; seed 4 at -40 C fails at the operating point (pending) |
+| records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C; its read_path splits were taken before read_path bounded its step and read high |
 | records/supply_breakdown.md | supply_current with each block on its own supply (design review M6) | 275.3 uA in all; ctrl and delay line 38.8 uA against the review's 30 (pending) |
 | records/hold_leak_blocks.md | hold_leak with each block on its own supply (design review R6) | where the standby current flows |
 
 Other measured figures: at codes 6 and 7 sense enable rises before the word line has moved the
-bit lines, code 5 leaves 26 to 54 mV, and code 0, the slowest, still reads everywhere
-(records/trim_sweep.md); the unaddressed word lines rise by 21 mV at most on the extracted
+bit lines, and code 5 leaves 1 to 22 mV at 1.08 V, 125 C (records/trim.md); code 0, the slowest,
+reads at every corner (records/trim_sweep.md, before the time grid); the unaddressed word lines rise by 21 mV at most on the extracted
 column; the sense amplifier resolves in 0.68 ns at ss with 90 mV.
 
 ## Column layout
@@ -157,51 +158,51 @@ project needs and does not contain. CI runs `signoff run` whole on each configur
 signoff/: signoff/clinch.toml for the macro and signoff/column.toml for the drawn column. Only
 a last line of SIGNOFF PASS is signed off.
 
-In the CI run of 2026-12-24 on a clean clone, the column's last line is SIGNOFF PASS: DRC, LVS,
-extraction, the row column_function at tt, ss and ff and its planted layout fault. The macro's
-is SIGNOFF OPEN, so clinch-array is not signed off: the lock, rebuilt and faults checks pass
-and the spec check passes 9 of its 15 rows. The six rows still open are the model's agreement
-with the column and the sequencer's bench, reset test, slack and routing, because the model,
-the sequencer's bench and its flow script are not built yet (milestone 3).
+In the CI run of 2026-12-25 on a clean clone, both last lines are SIGNOFF PASS. The column
+passes DRC, LVS, extraction, the row column_function at tt, ss and ff and its planted layout
+fault. The macro passes the lock, rebuilt, spec (all 17 rows, with the project's own rows
+model_split and model_split_at_code) and faults checks; its three planted faults (a Schmitt stack
+at half width, RD registered on the falling edge, the WLEN driver drawn narrow) each fail their
+row.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Run times
 
 Each bench run uses one core (ngspice with one thread). Times are those of the CI run of
-2026-12-24 on a clean clone (8 cores, the machine to itself), one run's folder from its first
-to its last write. The whole `.ci/run` (install, build, 26 tests, both `signoff run`s, the
-pending list) took 28.4 min; its bench runs add up to 144.8 min of one core, and install, build
-and tests to about 1 min more, so the whole run is about 146 core-minutes, within the 200 that
-CI allows. On a machine with 2 cores it would take about 75 min, within CI's 120. A second CI
-run of the same day on a clean clone, after a change to a review copy only, took 29.8 min and
-149.3 core-minutes of bench runs, with the same figures.
+2026-12-25 on a clean clone (8 cores), one run's folder from its first to its last write. The
+whole `.ci/run` (install, build, 61 tests, both `signoff run`s, the pending list) took 42.0 min.
+Its bench runs add up to 186.5 min of one core, the three faults to 8.5 (the WLEN fault reruns
+model_vs_column), the column's configuration to under 1, and install, build and tests to about
+2, so the whole run is about 198 core-minutes. That is within the 200 that CI allows, with
+little to spare: on a machine with 2 cores it would take about 100 min, within CI's 120. The
+time grid that read_path now needs (design notes, Benches and simulation) added about 30
+core-minutes to its 20 runs, and model_vs_column and its fault about 18.
 
 | bench | condition | time a run |
 |---|---|---|
-| macro_checker (extracted column) | tt, 1.2 V, 25 C | 15.1 min |
-| | ss, 1.08 V, -40 C | 14.4 min |
-| | ff, 1.32 V, -40 C | 15.8 min |
-| | sf, 1.08 V, -40 C | 14.8 min |
-| | fs, 1.32 V, 125 C | 15.4 min |
-| | ss, 1.0 V, -40 C (stretch row) | 13.2 min |
-| read_path (extracted column) | tt at 1.08 and 1.32 V, -40 and 125 C | 120 to 130 s |
-| | ss, the same four ends | 116 to 130 s |
-| | ff, the same four ends | 98 to 130 s |
-| | sf, the same four ends | 106 to 136 s |
-| | fs, the same four ends | 108 to 131 s |
-| hold_leak | ff, 1.32 V, 125 C | 4.6 min |
-| supply_current | tt, 1.2 V, 25 C | 6.6 min |
-| sa_offset | tt, 40 samples | 5 to 7 s each, 3.8 min in all |
-| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 3.6 min |
+| macro_checker (extracted column) | tt, 1.2 V, 25 C | 15.2 min |
+| | ss, 1.08 V, -40 C | 14.7 min |
+| | ff, 1.32 V, -40 C | 16.1 min |
+| | sf, 1.08 V, -40 C | 14.9 min |
+| | fs, 1.32 V, 125 C | 15.5 min |
+| | ss, 1.0 V, -40 C (stretch row) | 14.3 min |
+| read_path (extracted column, time grid) | tt at 1.08 and 1.32 V, -40 and 125 C | 203 to 236 s |
+| | ss, the same four ends | 209 to 217 s |
+| | ff, the same four ends | 191 to 208 s |
+| | sf, the same four ends | 197 to 224 s |
+| | fs, the same four ends | 196 to 215 s |
+| hold_leak | ff, 1.32 V, 125 C | 4.9 min |
+| supply_current | tt, 1.2 V, 25 C | 7.1 min |
+| sa_offset | tt, 40 samples | 5 to 6 s each, 3.8 min in all |
+| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 9.0 min |
 | snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each |
 | retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each |
-| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 11 s each |
-| DRC, LVS and extraction of the column | | 6, 1 and 1 s |
-| seq_bench (Icarus) | no corners | 1 s |
-| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 34 to 44 s |
+| column_read (signoff/column.toml, extracted column) | tt, ss, ff | about 11 s each |
+| seq_bench (Icarus) | no corners | 1 s or less |
+| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 42 s |
 
-The six macro_checker runs (88.5 core-minutes) set the wall time; read_path's 20 runs take 40.4.
+The six macro_checker runs (90.6 core-minutes) set the wall time; read_path's 20 runs take 69.9.
 Design review M2 timed macro_checker on the extracted column before it went in: 14.0 min at ss,
 1.08 V, -40 C on one core while other runs shared the machine, as fast as the schematic column
 (13.4 to 16.8 min in the first cut),
@@ -212,7 +213,7 @@ specification sets their rows on the schematic.
 Not in CI: `make march` at one corner takes 30.7 to 32.9 min on one core (records/march_*.txt,
 five corners in parallel), 37.9 min with the extracted column at tt while sharing the machine;
 `make crossings` took 11.3 min on 2 cores.
-`make trim` took 66 min on 5 cores (61.5 to 65.2 min a corner, of which March C- 35.9 to 39.6 min),
+`make trim` took 75 min on 5 cores (71.2 to 74.8 min a corner, of which March C- about 38 min),
 and writes trim/codes.csv, trim/codes.sp and records/trim.md.
 
 ## Layout of the tree

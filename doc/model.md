@@ -42,13 +42,13 @@ so a bench that instantiates the model without overrides gets the typical macro.
 
 | parameter | default | unit | measured on |
 |---|---|---|---|
-| t_clk_acc | 0.3719 | ns | mapped sequencer, CLK pin to ACC, mean of the two timed reads |
-| t_wlen | 0.4154 | ns | ctrl, ACC to WLEN |
-| t_decode | 0.1274 | ns | row_decoder, WLEN to the addressed word line |
-| t_line0 | 0.4873 | ns | ctrl and delay_line, ACC to SAE at code 7 |
+| t_clk_acc | 0.3738 | ns | mapped sequencer, CLK pin to ACC, mean of the two timed reads |
+| t_wlen | 0.4112 | ns | ctrl, ACC to WLEN |
+| t_decode | 0.1262 | ns | row_decoder, WLEN to the addressed word line |
+| t_line0 | 0.4728 | ns | ctrl and delay_line, ACC to SAE at code 7 |
 | t_tap | 0.03816 | ns | delay_line, (code 0 - code 7) / 7 |
-| s_split | 3072 | mV/ns | extracted column, split at SAE for two SAE delays |
-| t_on | 0.02640 | ns | extracted column, from the same two points |
+| s_split | 3254 | mV/ns | extracted column, split at SAE for two SAE delays |
+| t_on | 0.02698 | ns | extracted column, from the same two points |
 | v_offset | 13.01 | mV | sense_amp with the column's loads, bisected, magnitude |
 | t_sense_ref | 0.4814 | ns | sense_amp, SAE to HOLD_B at 50 mV |
 | tau_sense | 0.07861 | ns | sense_amp, from 50 and 200 mV |
@@ -79,21 +79,18 @@ at a 10 ps step, and read_path bounds its step over the timed reads with its tim
 tran's default bound of 100 ps, SAE came tens of ps late in every deck and read_path's split
 read 63 mV high at ss.
 
-Run at tt on one core (`signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1`):
+In the CI run of 2026-12-25 (`signoff run signoff/clinch.toml`, tt, trim code 3):
 
 | figure | value |
 |---|---|
-| model_t_access_ns | 1.4800 |
-| column_t_access_ns | 1.4318 |
-| access_error_pct | 3.37 (row model_agreement, at most 15) |
-| model_split_mv | 106.55 (row model_split_at_code, at least 90) |
-| column_split_mv | 137.04 |
-| split_error_pct | 22.25 (row model_split, at most 25) |
+| model_t_access_ns | 1.4560 |
+| column_t_access_ns | 1.4343 |
+| access_error_pct | 1.51 (row model_agreement, at most 15) |
+| model_split_mv | 198.82 (row model_split_at_code, at least 90) |
+| column_split_mv | 225.07 |
+| split_error_pct | 11.66 (row model_split, at most 25) |
 
-The bench took 3.6 min: 32 s for the periphery deck, 20 s for the column, 37 s for the sense
-amplifier and 126 s for read_path.
-
-The model's split is low because the periphery deck puts WLEN about 10 ps later than the
-macro does. The old equation V = I_read / C_BL x (t_sae - t_wl), with the cell's DC read
-current (82.7 uA) and the extracted bit-line wiring (14.0 fF), gives 351 mV against 137 mV, an
-error of 156%, while its access time is still within 3.2% (tests/review/m3_old_split.patch).
+The old equation V = I_read / C_BL x (t_sae - t_wl), with the cell's DC read
+current (82.7 uA) and the extracted bit-line wiring (14.0 fF), gives 521.4 mV against 225.1 mV,
+an error of 132%, while its access time is still within 3.7% (tests/review/m3_old_split.patch,
+run of 2026-12-25 at code 3).
