@@ -230,5 +230,5 @@ and writes trim/codes.csv, trim/codes.sp and records/trim.md.
 | scripts/ | synthesis and netlisting of the sequencer, generators, plots |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | the project's own tests (tests/run.tcl), their cases, and the design-review patches in tests/review/ |
-| doc/ | the design review and its table of tests and results, datasheets of the blocks, design notes, plots |
+| doc/ | the macro's datasheet (doc/datasheet.md), the design review and its table of tests and results, datasheets of the blocks, design notes, plots |
 | records/ | results of make targets too long for CI, each with the run that made it |
