@@ -3,26 +3,26 @@ hold leakage: whole macro holding data with the clock stopped
 .param trim_use = {trim_code}
 
 * supply and pins
-* Write words 0 to 15 (odd words FFFF, even words 0000) from 5 ns, read word 0 at 165 ns
-* so that every output latch holds a rail, then stop the clock low after 170 ns.
-* Address and data stop toggling by 200 ns: an edge inside the window would be
-* counted as leakage.
+* The macro starts holding its data: even words 0000, odd words FFFF, every output latch at
+* Q = 0 (benches/power_up_hold.sp), the clock stopped low and every pin low, reset released at
+* 2 ns. Writing the sixteen words and reading word 0 through the pins left this same state, at
+* five times the cost (records/ci_cost.md compares the two decks).
 VDD vdd 0 {vdd}
-VCLK clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n 17)
+VCLK clk_src 0 0
 VRST rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
-VEN en_src 0 pwl(0 {vdd} 170n {vdd} 170.05n 0)
-VWE we_src 0 pwl(0 {vdd} 160n {vdd} 160.05n 0)
-VA0 a0_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n 9)
-VA1 a1_src 0 pulse(0 {vdd} 20n 50p 50p 19.95n 40n 5)
-VA2 a2_src 0 pulse(0 {vdd} 40n 50p 50p 39.95n 80n 2)
-VA3 a3_src 0 pulse(0 {vdd} 80n 50p 50p 79.95n 160n 1)
-VD d_src 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n 9)
+VEN en_src 0 0
+VWE we_src 0 0
+VA0 a0_src 0 0
+VA1 a1_src 0 0
+VA2 a2_src 0 0
+VA3 a3_src 0 0
+VD d_src 0 0
 .include $ROOT/benches/macro_pins.sp
 .include $ROOT/spice/array_est.sp
 .include $ROOT/spice/column_est.sp
 .include $ROOT/spice/st8t_cell.sp
 
-.include $ROOT/benches/power_up_macro.sp
+.include $ROOT/benches/power_up_hold.sp
 .csparam vsup = {vdd}
 .control
 save i(vddm) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -37,11 +37,11 @@ while row lt 16
   end
   let row = row + 1
 end
-tran 100p 220n
+tran 100p 30n
 let last = length(time) - 1
 let margin = 0.05 * vsup
 
-* every output and storage node within 5% of a rail
+* every output and storage node within 5% of a rail, and every cell holding its word's data
 let bad = 0
 let bit = 0
 while bit lt 16
@@ -70,6 +70,12 @@ while row lt 16
         end
       end
     end
+    let odd = row - 2 * floor(row / 2)
+    let level = xdut.xcore.xarray.xcol{$c}.xcell{$r}.q[last]
+    if (level gt vsup / 2) ne (odd gt 0.5)
+      echo "hold_leak: error: cell $r,$c holds the wrong value"
+      let bad = bad + 1
+    end
     let column = column + 1
   end
   let row = row + 1
@@ -80,7 +86,7 @@ if bad gt 0
 end
 
 * standby current over the last 10 ns
-meas tran i_standby avg i(vddm) from=210n to=220n > /dev/null
+meas tran i_standby avg i(vddm) from=20n to=30n > /dev/null
 let leak_per_bit_na = -i_standby / 256 * 1e9
 echo "leak_per_bit_na = $&leak_per_bit_na"
 .endc

@@ -8,9 +8,15 @@ macro checker: checkerboard and inverse in march order, whole macro, sequencer i
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/checker.vvp"] delay={tflop}
 .include $ROOT/benches/cosim_macro.sp
 
+* The step is bounded at 1 ns, and by a corner every 20 ps over each read, from ACC's start to
+* past SAE's rise (benches/checker_grid.sp). With tran's 100 ps bound alone the interval from
+* the word line's rise to SAE's in the last read was 40 ps longer than with a 10 ps step at ss,
+* 1.08 V, -40 C, so every read had more split than the transistors give (records/ci_cost.md).
+.include $ROOT/benches/checker_grid.sp
+
 .csparam vsup = {vdd}
 .control
-save clk done bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 br10
+save done bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 br0 br1 br2 br3 br4 br5 br6 br7 br8 br9 br10
 let row = 0
 while row lt 16
   let column = 0
@@ -22,7 +28,7 @@ while row lt 16
   end
   let row = row + 1
 end
-tran 100p 656n
+tran 100p 656n 0 1n
 
 * count what the tester read
 let last = length(time) - 1

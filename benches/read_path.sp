@@ -27,7 +27,9 @@ VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 
 * The transient's step is bounded only by tran's 100 ps, which put SAE 84 ps late and the split
 * 63 mV high at ss, 1.08 V, -40 C, code 4. Corners of a source every 20 ps over the two timed
-* reads hold the split within 2 mV of runs at a 5 ps step, for about 1.5 min more a run.
+* reads hold the split within 2 mV of runs at a 5 ps step. Each window runs from 0.1 ns before
+* the read's clock edge to 0.25 ns past its last Q at the slowest end; a tmax of 1 ns outside
+* them moved t_access by 14 ps and is not used (records/ci_cost.md).
 .include $ROOT/benches/read_grid.sp
 .csparam vsup = {vdd}
 .control

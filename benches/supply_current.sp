@@ -22,8 +22,10 @@ VD d_src 0 pulse({vdd} 0 20n 50p 50p 19.95n 40n)
 
 .include $ROOT/benches/power_up_macro.sp
 .control
-save i(vddm) clk q0 q15
-tran 100p 246n
+save i(vddm)
+* The step is bounded at 250 ps, not tran's default 100 ps: the average moved by 0.3% for 18%
+* fewer time points (records/ci_cost.md); where the circuit switches, the error control sets the step.
+tran 100p 246n 0 250p
 
 * 20 cycles after 4 of warm-up
 meas tran i_supply avg i(vddm) from=45n to=245n > /dev/null

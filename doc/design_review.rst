@@ -165,6 +165,84 @@ Milestone 2 and 3 sections
        loads follow the drawn cell.
      - supply_current at tt with each block on its own supply, before and after.
 
+Review of the landed macro (D1 to D15) and of the plan after the milestones (B1 to B5)
+--------------------------------------------------------------------------------------
+
+After both configurations ended in SIGNOFF PASS, three reviewers read the netlists, benches,
+layout scripts, model, trim and records side by side and ran short single-core simulations
+(D1 to D15); one more read the plan's section for the work after the milestones with the
+landed figures, by hand arithmetic (B1 to B5). The plan takes them in four steps: the cost of
+proof first (Step 0: M2, B5), then the sense timing (Step 1: D2, D3, D7 to D14, B1), the
+retention mode in a column that tiles (Step 2: D1, D4 to D6, B2 to B4) and the whole core
+drawn (Step 3: D15). Only Step 0 is built; every other finding here is open, and its test is
+named where the step that builds it will run it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - The column passes DRC alone, not beside a copy or a mirrored copy.
+     - Edge shapes to the edge or half a space inside; a three-column array in column.toml.
+     - Open (Step 2): DRC of the array in signoff/column.toml.
+   * - D2
+     - RST_N 0.18 ns after the clock in a read fires SAE with no word line.
+     - DL_IN from the word-line enable path; SAE held until ACC falls; the model's Q unknown.
+     - Open (Step 1): the reset bench at ss and ff; seq_bench's sweep of RST_N.
+   * - D3
+     - Mismatch at fs, 1.08 V, -40 C, code 4: worst of five seeds 47.4 mV.
+     - The trim's 10-seed guard at the thinnest end.
+     - Open (Step 1): make trim's record.
+   * - D4, D5, D6
+     - The sense pair's fingers and routes are not symmetric; Q runs beside BLB.
+     - Symmetric diffusions and routes; Q away from the bit lines.
+     - Open (Step 2): sa_offset_drawn; the extracted capacitances.
+   * - D7
+     - The word line stays on 0.7 ns after SAE.
+     - SAE ends the word line within 0.2 ns at ss.
+     - Open (Step 1): read_path's figure of it; supply_current.
+   * - D8, D9, D10
+     - March C- never at the thinnest end; an unfinished run counted as a failing code; codes.csv
+       indices unchecked.
+     - March C- at the thinnest end; an error stops the corner; indices checked.
+     - Open (Step 1): make trim; test cases in tests/cases/.
+   * - D11
+     - The flow's setup and hold figures each from one corner only.
+     - Each figure the worst over both corners.
+     - Open (Step 1): seq_flow.
+   * - D12
+     - sa_offset's inputs through 27 kOhm and its SAE from one buffer.
+     - Floating inputs, the macro's SAE driver and load, ss as a record.
+     - Open (Step 1): sa_offset.
+   * - D13
+     - mismatch_cold_op's operating point fails with the sparse solver too.
+     - Power-up transient with .ic, or a .nodeset; the pending reason corrected.
+     - Open (Step 1): read_path with mismatch at ss.
+   * - D14
+     - seq_bench runs the model at TRIM = 4 with its typed-in defaults.
+     - The tt code from trim/codes.sp.
+     - Open (Step 1): seq_bench.
+   * - D15
+     - 16 separate column copies: the coupling between neighbouring bit lines is simulated nowhere.
+     - The whole core drawn and extracted as one leaf.
+     - Open (Step 3): core_read and read_path on the extracted core.
+   * - B1
+     - A reset in a write pulses word line 0 onto the written bit lines.
+     - Buffered RST_N closes WLEN and WDEN in one gate before AQ moves.
+     - Open (Step 1): the reset bench, words_kept.
+   * - B2, B3, B4
+     - Waking from retention: header inrush, floating Q pins, a dwell too short to move VDDC.
+     - Trickle header, Q on VDD through a NOR2, retention_data starting in retention.
+     - Open (Step 2): the retention benches.
+   * - B5
+     - The new benches add at least 45 core-minutes to 198, past CI's 120 minutes on 2 cores.
+     - Each step pays for its benches first; the whole run cut before they come.
+     - Step 0, the cost of proof: see M2, B5 under Tests and results.
+
 Tests and results
 -----------------
 
@@ -252,6 +330,13 @@ trim code 4, in build/verify of the lead's checkout).
        clone: 28.4 min on 8 cores, bench runs 144.8 core-minutes (macro_checker 13.2 to 15.8 min
        a run, read_path 98 to 136 s), about 146 core-minutes in all, within 200.
      - README, Run times
+   * - M2, B5
+     - Step 0, the cost of proof: where each bench's time goes (operating point, transient by
+       phase, time points, Newton iterations), and each speed-up against the deck it replaces
+       at the corner where its figure is thinnest.
+     - CI_RESULT
+     - records/ci_cost.md, with its commands (``tclsh scripts/profile_run.tcl``, ``tclsh
+       scripts/run_variant.tcl``); CI run of 2026-12-25 on a clean clone (README, Run times)
    * - R9
      - snm with the state seeds swapped; a copy with one seed for both states.
      - Swapped order: 252.6 mV, as the nominal run; one seed: the run fails with "state 0 not

@@ -130,10 +130,12 @@ checkerboard and its inverse:
 apt-get install -y make tcl tcllib rsync && make checker
 ```
 
-It builds the netlists, the sequencer's mapping and the d_cosim tester, runs the macro_checker
-bench for about 15 minutes, and prints `bits_correct` (of 512 reads) and `bits_written` (storage
-nodes probed after each write pass), then each word that was read (`read word 0: Q = aaaa`), with
-`MISMATCH` and the expected value on a wrong one. Run the tests, the command that CI calls:
+It builds the netlists, the sequencer's mapping and the d_cosim tester and runs the macro_checker
+bench, CHECKER_TIME. While it runs it prints each word as the tester reads it (`read word 0: Q =
+aaaa`, with `MISMATCH` and the expected value on a wrong one), 32 of them, the first about a
+quarter of the way in; at the end, signoff sim's table with `bits_correct` (of 512 reads) and
+`bits_written` (storage nodes probed after each write pass). Run the tests, the command that CI
+calls:
 
 ```
 make test

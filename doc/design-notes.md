@@ -239,6 +239,34 @@ bench's window for W0 opened 1.8 ns after that edge, on the tail of its fall. Th
 W0 and W15 now open 3 ns after the clock falls; the same run then gives 14.0 mV. In the reads
 of that run the word line was off before the clock fell.
 
+**read_path's 20 ps grid stepped at 4.5 ps.** Each corner of the grid's source is a breakpoint,
+after which ngspice cuts the step to a tenth of the distance to the next breakpoint and the
+order to one, then at most doubles it, so every 20 ps took about 4.4 points (2, 4, 8 and 6 ps)
+and the two 3.3 ns windows took 61% of the run (records/ci_cost.md). A 40 ps grid halves the
+points but moved the split at fs, 1.08 V, -40 C by 7.2 mV; trtol of 1 or 2 with no grid moved
+it by 18.7 and 32.8 mV; a bound of 1 ns outside the windows moved t_access by 14 ps. Only the
+windows' ends moved: they now stop 0.27 ns after the last Q of the slowest end, with the grid's
+corners unchanged up to there.
+
+**The macro checker's SAE came 40 ps late at ss.** Against a run of the same deck with a 10 ps
+grid over the last read, the interval from word line 15's rise to SAE's was 197.4 against
+157.7 ps at ss, 1.08 V, -40 C and 72.7 against 64.0 ps at fs, 1.32 V, 125 C: the 100 ps bound
+delayed the delay line's edges as it had in read_path, so every read of the checker had more
+split than the transistors give. Trapezoidal integration made it worse (280.8 ps at ss), a
+1 ns bound left it where it was (196.8 ps), xtrtol of 1 took about twice the time points and
+still gave 173.3 ps, xtrtol of 0.5 stopped at the first step, and a 40 ps grid over each read
+gave 163.6 and 74.3 ps. A 20 ps grid over each read with a 1 ns bound elsewhere gave 158.8 and
+67.3 ps, within 5 ps of the reference at both. Its windows began 0.3 ns after each clock edge,
+after the tester's outputs move at 1.32 V (tflop 0.2 ns); they now start 50 ps before those
+outputs move at every supply, and end 1.45 ns later, which cut the time points by 14% and gave
+158.5 and 67.2 ps (records/ci_cost.md).
+
+**A .nodeset did not hold the cells' data through the operating point.** hold_leak's first
+version without writes seeded the alternating words with .nodeset, and every cell came out at
+its metastable point (0.585 and 0.570 V at ff, 1.32 V, 125 C) after gmin stepping; why the
+nodesets did not hold there was not looked into. With .ic the operating point is solved with
+each storage node held, and the transient releases them.
+
 ## Model
 
 **The first periphery deck took 7 minutes.** It loaded the control nets with 16 separate copies
