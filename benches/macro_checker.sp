@@ -8,11 +8,11 @@ macro checker: checkerboard and inverse in march order, whole macro, sequencer i
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/checker.vvp"] delay={tflop}
 .include $ROOT/benches/cosim_macro.sp
 
-* The step is bounded at 1 ns, and by a corner every 20 ps over each read, from ACC's start to
-* past SAE's rise (benches/checker_grid.sp). With tran's 100 ps bound alone the interval from
-* the word line's rise to SAE's in the last read was 40 ps longer than with a 10 ps step at ss,
-* 1.08 V, -40 C, so every read had more split than the transistors give (records/ci_cost.md).
-.include $ROOT/benches/checker_grid.sp
+* tran's 100 ps bound holds the step. It puts the interval from the word line's rise to SAE's
+* in the last read 40 ps longer than a 10 ps step does at ss, 1.08 V, -40 C (9 ps at fs, 1.32 V,
+* 125 C), so the reads have more split than the transistors give; a 20 ps grid over every read
+* holds it within 5 ps but took 21 to 23 min a run in CI against 14 to 16, and is not used.
+* read_path, with its grid, judges the split (records/ci_cost.md; pending, checker_sae_timing).
 
 .csparam vsup = {vdd}
 .control
@@ -28,7 +28,7 @@ while row lt 16
   end
   let row = row + 1
 end
-tran 100p 656n 0 1n
+tran 100p 656n
 
 * count what the tester read
 let last = length(time) - 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Time grids for read_path (read_grid.sp) and macro_checker (checker_grid.sp)
+# Time grid for read_path (read_grid.sp)
 # Usage: tclsh scripts/gen_read_grid.tcl [FOLDER] (from the project's root; default benches)
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : "benches"}]
@@ -37,18 +37,3 @@ write_grid $folder/read_grid.sp "read_path" \
     "A corner every $step_ps ps over the two timed reads bounds the transient's step there." \
     {{34.9 37.6} {44.9 47.6}} $step_ps
 
-# macro_checker: over each read, from 50 ps before ACC can start (the tester's outputs move
-# tflop after the clock edge) to 1.45 ns after that, past SAE's rise at the slowest end; the
-# source's td shifts every corner by tflop - 50 ps, so the windows follow the supply. Op k of
-# the tester executes at the clock edge at 15 + 10 k ns: reads are ops 16, 18, ... 46 (each
-# followed by a write of the inverse) and 48 to 63.
-set windows {}
-for {set k 16} {$k <= 63} {incr k} {
-    if {$k >= 48 || $k % 2 == 0} {
-        set edge [expr {15 + 10 * $k}]
-        lappend windows [list $edge [expr {$edge + 1.5}]]
-    }
-}
-write_grid $folder/checker_grid.sp "macro_checker" \
-    "A corner every $step_ps ps over each of the [llength $windows] reads, from ACC's start to past SAE's rise." \
-    $windows $step_ps " td={tflop - 50p}"

@@ -21,7 +21,8 @@ foreach top $argv {
         if {[file tail $log] ni {run.log command.log}} { continue }
         set folder [file dirname $log]
         set times {}
-        foreach f [walk $folder] { lappend times [file mtime $f] }
+        # a link's own time (the d_cosim image is a link to the build's)
+        foreach f [walk $folder] { file lstat $f st; lappend times $st(mtime) }
         set seconds [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
         set total [expr {$total + $seconds}]
         lappend rows [list [string range $folder [string length $top]+1 end] $seconds]
