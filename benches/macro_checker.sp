@@ -11,7 +11,8 @@ macro checker: checkerboard and inverse in march order, whole macro, sequencer i
 * tran's 100 ps bound holds the step. It puts the interval from the word line's rise to SAE's
 * in the last read 40 ps longer than a 10 ps step does at ss, 1.08 V, -40 C (9 ps at fs, 1.32 V,
 * 125 C), so the reads have more split than the transistors give; a 20 ps grid over every read
-* holds it within 5 ps but took 21 to 23 min a run in CI against 14 to 16, and is not used.
+* holds it within 5 ps but took a fifth more time a run in CI (21.1 to 22.7 min against 17.7 to
+* 18.7 on the same machine), and is not used.
 * read_path, with its grid, judges the split (records/ci_cost.md; pending, checker_sae_timing).
 
 .csparam vsup = {vdd}

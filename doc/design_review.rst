@@ -241,7 +241,8 @@ named where the step that builds it will run it.
    * - B5
      - The new benches add at least 45 core-minutes to 198, past CI's 120 minutes on 2 cores.
      - Each step pays for its benches first; the whole run cut before they come.
-     - Step 0, the cost of proof: see M2, B5 under Tests and results.
+     - Step 0, the cost of proof: see M2, B5 under Tests and results; the whole run is not yet
+       within 100 core-minutes (pending, ci_core_minutes).
 
 Tests and results
 -----------------
@@ -334,7 +335,19 @@ trim code 4, in build/verify of the lead's checkout).
      - Step 0, the cost of proof: where each bench's time goes (operating point, transient by
        phase, time points, Newton iterations), and each speed-up against the deck it replaces
        at the corner where its figure is thinnest.
-     - CI_RESULT
+     - Profiles at each bench's slowest or thinnest corner: read_path spends 61% of a run in its
+       grid, whose breakpoints step at 4.5 ps; no operating point costs more than 19 s; hold_leak
+       spent 79% writing the data that it holds. Taken: read_path's grid ends past the last Q
+       (figures within 0.1 ps and 0.09 mV at fs, 1.08 V, -40 C and ss, 1.08 V, 125 C), hold_leak
+       from the held state by .ic (36.173 against 36.183 nA), supply_current at a 250 ps bound
+       (273.8 against 273.0 uA). macro_checker: its interval from the word line's rise to SAE's
+       is 39.6 ps long at ss and 8.7 ps at fs against a 10 ps reference; only a 20 ps grid over
+       every read holds it within 5 ps, at a fifth more time, so it stays at tran's 100 ps bound
+       and the gap is pending (checker_sae_timing). The WLEN fault stays on model_vs_column: no
+       shorter deck prints a figure that the slip fails. CI run of commit 656de9a: both
+       configurations SIGNOFF PASS with the figures of before within those tolerances, 51.1 min
+       on 8 cores, 222.8 core-minutes, past the 100 aimed at and the 200 of M2 on this machine
+       (pending, ci_core_minutes); macro_checker and read_path hold 185 of them.
      - records/ci_cost.md, with its commands (``tclsh scripts/profile_run.tcl``, ``tclsh
        scripts/run_variant.tcl``); CI run of 2026-12-25 on a clean clone (README, Run times)
    * - R9

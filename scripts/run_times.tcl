@@ -14,12 +14,20 @@ proc walk {dir} {
 
 set total 0.0
 set rows {}
+set folders {}
 foreach top $argv {
     if {![file isdirectory $top]} { puts stderr "run_times: no folder $top"; exit 1 }
     # a run folder is one that holds a run.log or a command.log
     foreach log [lsort [walk $top]] {
         if {[file tail $log] ni {run.log command.log}} { continue }
         set folder [file dirname $log]
+        # a tool's log folder inside a run folder is part of that run
+        set inside 0
+        foreach done $folders {
+            if {[string first "$done/" "$folder/"] == 0 && $done ne $folder} { set inside 1 }
+        }
+        if {$inside || $folder in $folders} { continue }
+        lappend folders $folder
         set times {}
         # a link's own time (the d_cosim image is a link to the build's)
         foreach f [walk $folder] { file lstat $f st; lappend times $st(mtime) }

@@ -30,7 +30,7 @@ high phase is the access and its low phase restores the bit lines.
 
 ## Results
 
-Runs are those of `signoff run signoff/clinch.toml` in the CI run of 2026-12-25 on a clean
+Runs are those of `signoff run signoff/clinch.toml` in the CI run of commit 656de9a (2026-12-25) on a clean
 clone (.ci/run, the run of the Run times section), unless another command is named.
 macro_checker and read_path simulate the drawn column's extraction (the configuration's column
 cell); the decoder, ctrl, delay line and sequencer are schematics, and the benches whose rows the
@@ -49,7 +49,7 @@ what was simulated.
 | bitline_split at SAE, recorded codes (tt 3, ss 3, ff 4, sf 3, fs 4) | 90 mV min | 91.2 mV | fs, 1.08 V, -40 C (worst of 20) | extracted column, `read_path` | met |
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
 | hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
-| supply_current, alternating R/W | 300 uA max | 273.0 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
+| supply_current, alternating R/W | 300 uA max | 273.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
 | model_agreement | 15% max | 1.51% (1.456 against 1.434 ns) | tt | model and extracted column, `model_vs_column` | met |
 | model_split (project's own) | 25% max | 11.7% (198.8 against 225.1 mV) | tt | the same run | met |
 | model_split_at_code (project's own) | 90 mV min | 198.8 mV | tt | the same run | met |
@@ -131,7 +131,7 @@ apt-get install -y make tcl tcllib rsync && make checker
 ```
 
 It builds the netlists, the sequencer's mapping and the d_cosim tester and runs the macro_checker
-bench, CHECKER_TIME. While it runs it prints each word as the tester reads it (`read word 0: Q =
+bench, about 18 min on one core of the yardstick machine (Run times). While it runs it prints each word as the tester reads it (`read word 0: Q =
 aaaa`, with `MISMATCH` and the expected value on a wrong one), 32 of them, the first about a
 quarter of the way in; at the end, signoff sim's table with `bits_correct` (of 512 reads) and
 `bits_written` (storage nodes probed after each write pass). Run the tests, the command that CI
@@ -160,7 +160,7 @@ project needs and does not contain. CI runs `signoff run` whole on each configur
 signoff/: signoff/clinch.toml for the macro and signoff/column.toml for the drawn column. Only
 a last line of SIGNOFF PASS is signed off.
 
-In the CI run of 2026-12-25 on a clean clone, both last lines are SIGNOFF PASS. The column
+In the CI run of commit 656de9a (2026-12-25) on a clean clone, both last lines are SIGNOFF PASS. The column
 passes DRC, LVS, extraction, the row column_function at tt, ss and ff and its planted layout
 fault. The macro passes the lock, rebuilt, spec (all 17 rows, with the project's own rows
 model_split and model_split_at_code) and faults checks; its three planted faults (a Schmitt stack
@@ -171,40 +171,58 @@ What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Run times
 
-Each bench run uses one core (ngspice with one thread). Times are those of the CI run of
-2026-12-25 on a clean clone (8 cores), one run's folder from its first to its last write. The
-whole `.ci/run` (install, build, 61 tests, both `signoff run`s, the pending list) took 42.0 min.
-Its bench runs add up to 186.5 min of one core, the three faults to 8.5 (the WLEN fault reruns
-model_vs_column), the column's configuration to under 1, and install, build and tests to about
-2, so the whole run is about 198 core-minutes. That is within the 200 that CI allows, with
-little to spare: on a machine with 2 cores it would take about 100 min, within CI's 120. The
-time grid that read_path now needs (design notes, Benches and simulation) added about 30
-core-minutes to its 20 runs, and model_vs_column and its fault about 18.
+Each bench run uses one core (ngspice with one thread). Times are those of the CI run of commit
+656de9a (2026-12-25) on a clean clone, on a machine with 8 cores (`nproc` 8), one run's folder
+from its first to its last write (`tclsh scripts/run_times.tcl build/signoff/clinch/spec
+build/signoff/clinch/faults build/signoff/column`). The machine's yardstick: read_path at ss,
+1.08 V, 125 C took 227 s in this run (209 to 217 s for ss in the CI run of before the cost-of-proof
+work, 174 s in a CI run of the same deck stopped earlier that day). The whole `.ci/run`
+(install, build, 61 tests, both `signoff run`s, the pending list) took 51.1 min and 222.2 min of
+user CPU. Its bench runs add up to 211.1 core-minutes, the three faults to 10.9 (the WLEN fault
+reruns model_vs_column), the column's configuration to 0.8: 222.8 core-minutes by the folders.
+
+This is past the 100 core-minutes that the cost-of-proof work aims at, and past the 200 that
+the earlier bound allowed, on this machine: on 2 cores it would take about 111 min, within CI's
+120 with little to spare. Two benches hold 185 of the 223 core-minutes: macro_checker, six runs
+of 17.7 to 18.7 min (108.9), and read_path, twenty runs of 204 to 242 s (76.1). Each of their time
+points costs 80 to 100 ms, nearly all of it the evaluation of about 3,700 PSP transistors, and
+neither takes a longer step without moving its figures past the tolerances of records/ci_cost.md:
+macro_checker already steps at tran's 100 ps bound (a finer step over its reads, which its SAE
+timing needs, costs a fifth more; pending, checker_sae_timing), and read_path's grid, which its
+split needs, was cut to the span that its figures read. The cuts that were taken (records/
+ci_cost.md): read_path's grid ends past the last Q (12% fewer time points), hold_leak starts
+from the held state (4.9 to 1.6 min), supply_current steps at 250 ps (18% fewer time points,
+no gain seen in CI's wall time), and saved vectors only those that figures read. Later work
+pays for each bench that it adds, from the whole figure reached here.
 
 | bench | condition | time a run |
 |---|---|---|
-| macro_checker (extracted column) | tt, 1.2 V, 25 C | 15.2 min |
-| | ss, 1.08 V, -40 C | 14.7 min |
-| | ff, 1.32 V, -40 C | 16.1 min |
-| | sf, 1.08 V, -40 C | 14.9 min |
-| | fs, 1.32 V, 125 C | 15.5 min |
-| | ss, 1.0 V, -40 C (stretch row) | 14.3 min |
-| read_path (extracted column, time grid) | tt at 1.08 and 1.32 V, -40 and 125 C | 203 to 236 s |
-| | ss, the same four ends | 209 to 217 s |
-| | ff, the same four ends | 191 to 208 s |
-| | sf, the same four ends | 197 to 224 s |
-| | fs, the same four ends | 196 to 215 s |
-| hold_leak | ff, 1.32 V, 125 C | 4.9 min |
-| supply_current | tt, 1.2 V, 25 C | 7.1 min |
-| sa_offset | tt, 40 samples | 5 to 6 s each, 3.8 min in all |
-| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 9.0 min |
-| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each |
-| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each |
-| column_read (signoff/column.toml, extracted column) | tt, ss, ff | about 11 s each |
+| macro_checker (extracted column) | tt, 1.2 V, 25 C | 18.3 min |
+| | ss, 1.08 V, -40 C | 17.7 min |
+| | ff, 1.32 V, -40 C | 18.7 min |
+| | sf, 1.08 V, -40 C | 18.0 min |
+| | fs, 1.32 V, 125 C | 18.2 min |
+| | ss, 1.0 V, -40 C (stretch row) | 17.9 min |
+| read_path (extracted column, time grid) | tt at 1.08 and 1.32 V, -40 and 125 C | 236 to 239 s |
+| | ss, the same four ends | 220 to 234 s |
+| | ff, the same four ends | 215 to 240 s |
+| | sf, the same four ends | 204 to 242 s |
+| | fs, the same four ends | 215 to 232 s |
+| hold_leak | ff, 1.32 V, 125 C | 1.6 min |
+| supply_current | tt, 1.2 V, 25 C | 7.6 min |
+| sa_offset | tt, 40 samples | 6 to 10 s each, 4.8 min in all |
+| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 10.8 min |
+| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each, 18 s in all |
+| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each, 13 s in all |
 | seq_bench (Icarus) | no corners | 1 s or less |
 | seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 42 s |
+| faults: WLEN driver narrow (model_vs_column again) | tt | 10.8 min |
+| faults: Schmitt stack, RD on the falling edge | snm, seq_bench | 2 s each |
+| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 14 to 16 s each |
+| column configuration: DRC, LVS, extraction, layout fault | | 2 to 6 s each |
+| sum | | 222.8 core-minutes |
 
-The six macro_checker runs (90.6 core-minutes) set the wall time; read_path's 20 runs take 69.9.
+The six macro_checker runs set the wall time.
 Design review M2 timed macro_checker on the extracted column before it went in: 14.0 min at ss,
 1.08 V, -40 C on one core while other runs shared the machine, as fast as the schematic column
 (13.4 to 16.8 min in the first cut),

@@ -81,7 +81,7 @@ at 100 MHz with the pins driven through sg13g2_buf_2 from sources with 50 ps edg
 ## Electrical characteristics
 
 Each figure below is the worst over the conditions that its row names, from `signoff run
-signoff/clinch.toml` in the CI run of 2026-12-25 on a clean clone of the project, unless another run
+signoff/clinch.toml` in the CI run of commit 656de9a (2026-12-25) on a clean clone of the project, unless another run
 is named. "Extracted" is the drawn column's capacitance extraction with the decoder, control,
 delay line and sequencer as schematics; "schematic" holds the schematic column with wire loads
 estimated from the drawn cell; "model" is the real-number model.
@@ -96,7 +96,7 @@ estimated from the drawn cell; "model" is the real-number model.
 | bit-line split at SAE, recorded code | 90 mV min | 91.2 mV | fs, 1.08 V, -40 C | extracted, read_path |
 | sense amplifier offset sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, sa_offset |
 | hold leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic, hold_leak |
-| supply current, alternating read and write, 100 MHz | 300 uA max | 273.0 uA | tt, 1.2 V, 25 C | schematic, supply_current |
+| supply current, alternating read and write, 100 MHz | 300 uA max | 273.8 uA | tt, 1.2 V, 25 C | schematic, supply_current |
 | model access time against the extracted column | 15% max | 1.51% (1.456 against 1.434 ns) | tt | model and extracted, model_vs_column |
 | model split against the extracted column (the project's own row) | 25% max | 11.7% (198.8 against 225.1 mV) | tt | model and extracted, model_vs_column |
 | model split at the recorded code (the project's own row) | 90 mV min | 198.8 mV | tt | model, model_vs_column |

@@ -259,7 +259,11 @@ gave 163.6 and 74.3 ps. A 20 ps grid over each read with a 1 ns bound elsewhere 
 67.3 ps, within 5 ps of the reference at both. Its windows began 0.3 ns after each clock edge,
 after the tester's outputs move at 1.32 V (tflop 0.2 ns); they now start 50 ps before those
 outputs move at every supply, and end 1.45 ns later, which cut the time points by 14% and gave
-158.5 and 67.2 ps (records/ci_cost.md).
+158.5 and 67.2 ps. In a clean clone's CI that deck took 21.1 to 22.7 min a run against 17.7
+to 18.7 for the 100 ps bound on the same machine, about 20 core-minutes more over the six runs,
+more than the other cuts saved; it was taken back. The checker keeps tran's 100 ps bound, its
+reads carry about 60 mV more split than the transistors give at ss, and the gap stays on the
+pending list (checker_sae_timing); read_path judges the split (records/ci_cost.md).
 
 **A .nodeset did not hold the cells' data through the operating point.** hold_leak's first
 version without writes seeded the alternating words with .nodeset, and every cell came out at

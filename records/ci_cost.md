@@ -158,7 +158,7 @@ Only tt, 1.2 V, 25 C runs; the figure averages the supply current over 20 cycles
 
 The deck also saves only i(vddm), the one vector that its figure reads.
 
-### macro_checker: a 1 ns bound and a 20 ps grid over every read (taken)
+### macro_checker: the step bound and method (none taken; the gap is pending)
 
 Reference: the deck as it was with a corner every 10 ps from 644.9 to 650 ns, over the read of
 word 15 (the last op), and a measure of the interval from wl15's rise to SAE's in it
@@ -180,19 +180,27 @@ after each read's clock edge, ops 16, 18, ... 46 and 48 to 63, one source a read
 | gear, 1 ns, xtrtol=0.5 | stopped at the first step ("timestep too small") | | | | the same | | | | no |
 | gear, 1 ns, 40 ps grid (w) | 163.6 (+5.9) | 512 / 512 | 12281 / 1058 | 1107 s | 74.3 (+10.3) | 512 / 512 | 12311 / 995 | 1044 s | no |
 | gear, 1 ns, 20 ps grid (w) | 158.8 (+1.0) | 512 / 512 | 18999 / 1047 | 1489 s | 67.3 (+3.3) | 512 / 512 | 18703 / 977 | 1374 s | within 5 ps |
-| taken: gear, 1 ns, 20 ps grid from 50 ps before the tester's outputs move (tflop after the edge) to 1.45 ns after (benches/checker_grid.sp) | 158.5 (+0.8) | 512 / 512 | 16296 / 1142 | 1378 s | 67.2 (+3.3) | 512 / 512 | 15902 / 976 | 1297 s | yes |
+| gear, 1 ns, 20 ps grid from 50 ps before the tester's outputs move (tflop after the edge) to 1.45 ns after, one source with td = tflop - 50 ps | 158.5 (+0.8) | 512 / 512 | 16296 / 1142 | 1378 s | 67.2 (+3.3) | 512 / 512 | 15902 / 976 | 1297 s | within 5 ps; no: cost, below |
 
-The taken deck's row is `tclsh scripts/run_variant.tcl` with the same save and measure on the
-folder of `signoff sim signoff/clinch.toml macro_checker --corner ss --at vdd=1.08 --at
-temp=-40 -j 1` (and fs, 1.32 V, 125 C) with the new deck; those runs, and the new deck at tt,
-ff, sf and at ss, 1.0 V, -40 C, read 512 of 512 and probe 512 of 512 written bits.
+The last row's deck was committed (6a2b2eb) and run by `signoff sim` at ss, 1.08 V, -40 C and
+fs, 1.32 V, 125 C (with the measure added by `tclsh scripts/run_variant.tcl` on those folders),
+and at tt, ff, sf and ss, 1.0 V, -40 C: 512 of 512 read and 512 of 512 written everywhere. In
+a clean clone's CI it took 21.1 to 22.7 min a run at tt, ss, ff, sf and fs (eight runs at once on
+8 cores), against 17.7 to 18.7 min for the deck as it was in the next CI on the same machine
+(656de9a, README, Run times): a fifth more. Its run at ss, 1.0 V, -40 C had done 16 of its 32
+reads after 18 min; that CI was stopped and the deck taken back.
 
 Walls of up to ten runs on 8 cores; the rows were run in three rounds of their own, so walls
 compare only within a round (reference, as it was, trap and 1 ns; then xtrtol; then the grids).
 No cheaper deck holds the interval: the step bound alone does not reach the delay line's edges,
 and ngspice's error control, tightened by xtrtol, costs more than the grid and still misses by
-5 to 16 ps. The taken deck costs more than the deck as it was, which the cuts of the other
-benches pay for (README, Run times).
+5 to 16 ps. The one deck that holds it costs a fifth more in CI, about 20 core-minutes over the
+six runs, more than the other cuts of this issue save together. macro_checker keeps tran's 100 ps
+bound and gear; its reads carry the longer interval, that is more split than the transistors
+give (about 60 mV at ss at read_path's 1.5 mV/ps), so the checker shows function, and read_path,
+with its grid, judges the split at every corner. The gap is listed in signoff/pending
+(checker_sae_timing). The 1 ns bound alone (8 to 15% less wall at ss and fs, same interval) was
+run at those two ends only and is not taken before it has run at the other four.
 
 ### model_vs_column's fault (not moved)
 
@@ -210,3 +218,15 @@ each ps of its timing parameters (S = 3254 mV/ns at tt), and a periphery deck wi
 and trtol=1 moved ACC to SAE by 3.5 ps. So the fault stays on model_vs_column. The block decks
 and the model are the short part that the fault needs, and no shorter deck prints a figure
 that the slip moves by enough to fail.
+
+## The whole run after the cuts
+
+CI run of commit 656de9a on a clean clone (`CI=true bash .ci/run`, empty HOME, 8 cores): both
+configurations SIGNOFF PASS, 51.1 min wall and 222.2 min of user CPU; by the run folders
+(`tclsh scripts/run_times.tcl`), bench runs 211.1, faults 10.9 and the column's configuration
+0.8 core-minutes, 222.8 in all. The machine's yardstick, read_path at ss, 1.08 V, 125 C, took
+227 s, against 209 to 217 s for ss in the CI run of before this work, and macro_checker 17.7 to
+18.7 min a run against 14.3 to 16.1 there: the two runs were on machines of the same kind but
+not of the same speed, so the cuts (hold_leak 3.3 min, read_path 12% of its time points,
+supply_current 18% of its time points) do not show as a smaller whole. The whole stays past
+the 100 core-minutes aimed at (README, Run times; pending, ci_core_minutes).
