@@ -117,9 +117,9 @@ checker: all
 	@mkdir -p $(BUILD)/checker
 	@signoff sim signoff/clinch.toml macro_checker --corner tt --at vdd=1.2 --at temp=25 -j 1 \
 	    --out $(BUILD)/checker > $(BUILD)/checker/sim.log 2>&1 & pid=$$!; \
-	  log=$(BUILD)/checker/spec/macro_checker/tt_temp_25.0_vdd_1.2/run.log; \
-	  while [ ! -f $$log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
-	  if [ -f $$log ]; then tail -n +1 -F --pid=$$pid $$log 2>/dev/null | grep --line-buffered '^read word'; fi; \
+	  log=; while [ -z "$$log" ] && kill -0 $$pid 2>/dev/null; do sleep 1; \
+	    log=$$(ls $(BUILD)/checker/spec/macro_checker/*/run.log 2>/dev/null | head -1); done; \
+	  if [ -n "$$log" ]; then tail -n +1 -F --pid=$$pid $$log 2>/dev/null | grep --line-buffered '^read word'; fi; \
 	  wait $$pid; status=$$?; cat $(BUILD)/checker/sim.log; exit $$status
 
 # March C- on the whole macro at one corner (CORNER=ss and so on) at its own supply and
