@@ -87,7 +87,7 @@ $(BUILD)/seq/seq.sp: rtl/seq.sv scripts/synth_seq.tcl scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $(BUILD)/seq/seq_mapped.json $(CELLS_SP) $@ $(SEQ_PORTS)
 
 # sequencer and tester for d_cosim
-cosim: $(BUILD)/cosim/checker.vvp $(BUILD)/cosim/march.vvp
+cosim: $(BUILD)/cosim/checker.vvp $(BUILD)/cosim/march.vvp $(BUILD)/cosim/checker_short.vvp
 CHECKER_SRC := benches/macro_checker_top.sv benches/macro_tester.sv rtl/seq.sv
 $(BUILD)/cosim/checker.vvp: $(CHECKER_SRC)
 	@mkdir -p $(@D)
@@ -95,6 +95,9 @@ $(BUILD)/cosim/checker.vvp: $(CHECKER_SRC)
 $(BUILD)/cosim/march.vvp: $(CHECKER_SRC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -P macro_checker_top.ALGORITHM=1 $(CHECKER_SRC)
+$(BUILD)/cosim/checker_short.vvp: $(CHECKER_SRC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -P macro_checker_top.ALGORITHM=2 $(CHECKER_SRC)
 
 # generated files, built again for signoff to compare with the committed ones
 levels:
@@ -105,22 +108,32 @@ levels:
 	@mkdir -p $(BUILD)/trim
 	tclsh scripts/write_codes.tcl trim/codes.csv $(BUILD)/trim/codes.sp
 
-# project tests: tester, trim-code writer, sequencer netlister, rule script; then the rules on the column
+# project tests: tester, trim-code writer, sequencer netlister, rule script; then the rules on
+# the column, and make checker's recipe on two words, which must print both as they are read
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) rules
+	$(MAKE) --no-print-directory checker CHECKER_CONFIG=tests/cases/checker_short.toml \
+	    CHECKER_BENCH=checker_short CHECKER_OUT=$(BUILD)/checker_short > $(BUILD)/checker_short.txt 2>&1; status=$$?; \
+	  cat $(BUILD)/checker_short.txt; [ $$status -eq 0 ] || exit 1; \
+	  grep -q '^read word 0: Q = aaaa$$' $(BUILD)/checker_short.txt && \
+	  grep -q '^read word 15: Q = 5555$$' $(BUILD)/checker_short.txt || \
+	  { echo "make checker: the two words were not printed as read"; exit 1; }
 
 # main job: checkerboard and inverse on the whole macro at typical; each word read is printed
-# while the run goes on (the tester prints it to the run's log), then signoff sim's table
+# while the run goes on (the tester prints it to the run's log), then signoff sim's table.
+# signoff refuses an --out folder that holds files of its own, so the log goes beside it.
+CHECKER_CONFIG ?= signoff/clinch.toml
+CHECKER_OUT    ?= $(BUILD)/checker
+CHECKER_BENCH  ?= macro_checker
 checker: all
-	rm -rf $(BUILD)/checker
-	@mkdir -p $(BUILD)/checker
-	@signoff sim signoff/clinch.toml macro_checker --corner tt --at vdd=1.2 --at temp=25 -j 1 \
-	    --out $(BUILD)/checker > $(BUILD)/checker/sim.log 2>&1 & pid=$$!; \
+	rm -rf $(CHECKER_OUT) $(CHECKER_OUT).log
+	@signoff sim $(CHECKER_CONFIG) $(CHECKER_BENCH) --corner tt --at vdd=1.2 --at temp=25 -j 1 \
+	    --out $(CHECKER_OUT) > $(CHECKER_OUT).log 2>&1 & pid=$$!; \
 	  log=; while [ -z "$$log" ] && kill -0 $$pid 2>/dev/null; do sleep 1; \
-	    log=$$(ls $(BUILD)/checker/spec/macro_checker/*/run.log 2>/dev/null | head -1); done; \
+	    log=$$(ls $(CHECKER_OUT)/spec/$(CHECKER_BENCH)/*/run.log 2>/dev/null | head -1); done; \
 	  if [ -n "$$log" ]; then tail -n +1 -F --pid=$$pid $$log 2>/dev/null | grep --line-buffered '^read word'; fi; \
-	  wait $$pid; status=$$?; cat $(BUILD)/checker/sim.log; exit $$status
+	  wait $$pid; status=$$?; cat $(CHECKER_OUT).log; exit $$status
 
 # March C- on the whole macro at one corner (CORNER=ss and so on) at its own supply and
 # temperature; the record is committed with the run that made it

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module macro_tester #(
-    parameter int ALGORITHM = 0    // 0: checkerboard in march order, 1: March C-
+    parameter int ALGORITHM = 0    // 0: checkerboard in march order, 1: March C-, 2: two words
 ) (
     input  logic        clk,
     input  logic [15:0] q,
@@ -58,6 +58,11 @@ module macro_tester #(
                 push(0, w, checker_word(w, 1));
             end
             for (int w = 0; w < WORDS; w++) push(1, w, checker_word(w, 1));
+        end else if (ALGORITHM == 2) begin
+            push(0, 0, checker_word(0, 0));
+            push(0, WORDS - 1, checker_word(WORDS - 1, 0));
+            push(1, 0, checker_word(0, 0));
+            push(1, WORDS - 1, checker_word(WORDS - 1, 0));
         end else begin
             for (int w = 0; w < WORDS; w++) push(0, w, 16'h0000);
             for (int w = 0; w < WORDS; w++) begin push(1, w, 16'h0000); push(0, w, 16'hFFFF); end
@@ -87,7 +92,7 @@ module macro_tester #(
             if (q !== pending_data)
                 $display("read word %0d: Q = %04h, expected %04h, MISMATCH", pending_addr, q,
                          pending_data);
-            else if (ALGORITHM == 0)
+            else if (ALGORITHM != 1)
                 $display("read word %0d: Q = %04h", pending_addr, q);
             bits_correct <= bits_correct + 11'(count_matches(q, pending_data));
             bits_read    <= bits_read + 11'd16;

@@ -70,6 +70,11 @@ check tester_checkerboard_full_marks {
     expect_equal [dict get $figures bits_read] 512 bits_read
     expect_equal [dict get $figures bits_correct] 512 bits_correct
 }
+check tester_two_words_full_marks {
+    set figures [run_verilog tester_memory {ALGORITHM 2 ALIAS_A2 0} $tester_sources]
+    expect_equal [dict get $figures bits_read] 32 bits_read
+    expect_equal [dict get $figures bits_correct] 32 bits_correct
+}
 check tester_checkerboard_sees_a2_alias {
     set figures [run_verilog tester_memory {ALGORITHM 0 ALIAS_A2 1} $tester_sources]
     expect_equal [dict get $figures bits_correct] 384 bits_correct
