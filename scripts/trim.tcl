@@ -71,22 +71,22 @@ proc make_deck {bench netlist code vdd temp} {
 
 # Wiring scaled by the corner's cap setting
 set factor [trim::wiring_factor $env(SIGNOFF_CAP)]
-set nominal $env(SIGNOFF_NETLIST)
-set scaled [file join $out cells_scaled.spice]
-lassign [trim::scale_wires [trim::read_text $nominal] $factor] text wires
-trim::write_text $scaled $text
-report "cap $env(SIGNOFF_CAP), $wires wire capacitors of the column scaled by $factor"
+set wirings [trim::wirings $factor]
+set netlists [dict create nominal $env(SIGNOFF_NETLIST) scaled [file join $out cells_scaled.spice]]
+lassign [trim::scale_wires [trim::read_text $env(SIGNOFF_NETLIST)] $factor] text wires
+trim::write_text [dict get $netlists scaled] $text
+report "cap $env(SIGNOFF_CAP), $wires wire capacitors of the column scaled by $factor; wirings [join $wirings {, }]"
 
 set steps_path [file join $out steps.csv]
 set steps_file [open $steps_path w]
 puts $steps_file $trim::step_header
 flush $steps_file
 
-# Run one end and add its row to the step table
-proc run_end {wiring netlist code vdd temp} {
-    global steps_file steps
+# Run one end in one wiring and add its row to the step table
+proc run_end {wiring code vdd temp} {
+    global steps_file steps netlists
     set result [run_deck ${wiring}_code${code}_${vdd}V_${temp}C \
-        [make_deck benches/read_path.sp $netlist $code $vdd $temp]]
+        [make_deck benches/read_path.sp [dict get $netlists $wiring] $code $vdd $temp]]
     set figures [dict get $result figures]
     set status [trim::end_status $figures [dict get $result exit]]
     set cause [dict get $result cause]
@@ -105,17 +105,24 @@ proc run_end {wiring netlist code vdd temp} {
     return $status
 }
 
-# Step the code down; the thinnest end (low supply, hot) runs first, and a code is left
-# at its first failing end
+# Step the code down; the low supply, where the split is thinnest, runs first, each end in
+# the thinner wiring first, and a code is left at its first failing run
 set order {{1.08 125} {1.08 -40} {1.32 125} {1.32 -40}}
 set steps {}
 foreach code $trim::codes {
+    set failed 0
     foreach end $order {
-        if {[run_end scaled $scaled $code {*}$end] ne "pass"} break
+        foreach wiring $wirings {
+            if {[run_end $wiring $code {*}$end] ne "pass"} {
+                set failed 1
+                break
+            }
+        }
+        if {$failed} break
     }
-    if {[trim::code_passes $steps scaled $code] == 1} break
+    if {!$failed} break
 }
-set chosen [trim::first_code $steps scaled]
+set chosen [trim::first_code $steps $wirings]
 
 proc finish {status} {
     global out steps_file summary started
@@ -132,19 +139,28 @@ if {$chosen < 0} {
     report "no code passes at every end"
     finish 1
 }
-set split_scaled [trim::smallest_split $steps scaled $chosen]
+dict set summary split_nominal_mv [trim::smallest_split $steps nominal $chosen]
+dict set summary split_scaled_mv [trim::smallest_split $steps [lindex {nominal scaled} [expr {"scaled" in $wirings}]] $chosen]
 
-# Nominal wiring at the chosen code, beside the scaled
-foreach end $trim::ends {
-    run_end nominal $nominal $chosen {*}$end
+# The next faster code at the chosen code's thinnest end, where it must fail
+lassign [trim::thinnest_end $steps $wirings $chosen] thin_vdd thin_temp thin_wiring thin_split
+dict set summary thinnest "$thin_vdd V, $thin_temp C, $thin_wiring wiring"
+report "code $chosen is thinnest at $thin_vdd V, $thin_temp C, $thin_wiring wiring: $thin_split mV"
+if {$chosen < 7} {
+    set faster [expr {$chosen + 1}]
+    if {[trim::status_at $steps $thin_wiring $faster [list $thin_vdd $thin_temp]] eq "missing"} {
+        run_end $thin_wiring $faster $thin_vdd $thin_temp
+    }
+    set status [trim::status_at $steps $thin_wiring $faster [list $thin_vdd $thin_temp]]
+    dict set summary faster_status $status
+    if {$status eq "pass"} {
+        report "code $faster passes at the thinnest end of code $chosen, yet fails elsewhere"
+    }
 }
-set split_nominal [trim::smallest_split $steps nominal $chosen]
-dict set summary split_scaled_mv $split_scaled
-dict set summary split_nominal_mv $split_nominal
 
-# March C- at the corner's own supply and temperature
-report "March C- at code $chosen, scaled wiring"
-set result [run_deck march_code$chosen [make_deck benches/march.sp $scaled $chosen "" ""]]
+# March C- at the thinnest end
+report "March C- at code $chosen, $thin_vdd V, $thin_temp C, $thin_wiring wiring"
+set result [run_deck march_code$chosen [make_deck benches/march.sp [dict get $netlists $thin_wiring] $chosen $thin_vdd $thin_temp]]
 set figures [dict get $result figures]
 foreach name {march_bits_correct march_bits_read} {
     dict set summary $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
@@ -157,8 +173,8 @@ report "March C-: [dict get $summary march_bits_correct] of [dict get $summary m
 
 puts "code = $chosen"
 puts "wiring_factor = $factor"
-puts "split_mv = $split_scaled"
-puts "split_nominal_mv = $split_nominal"
+puts "split_mv = [expr {min([dict get $summary split_scaled_mv], [dict get $summary split_nominal_mv])}]"
+puts "split_nominal_mv = [dict get $summary split_nominal_mv]"
 if {[string is double -strict [dict get $summary march_bits_correct]]} {
     puts "march_bits_correct = [dict get $summary march_bits_correct]"
 }

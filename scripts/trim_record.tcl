@@ -42,7 +42,7 @@ foreach corner $corners {
 
     # the code must be the step table's own choice
     set code [dict get $summary code]
-    if {[trim::first_code $steps scaled] != $code} {
+    if {[trim::first_code $steps [trim::wirings [dict get $summary factor]]] != $code} {
         lappend failures "$corner: summary code $code differs from the step table's"
     } elseif {$code < 0} {
         lappend failures "$corner: no code passes at every end"
@@ -59,27 +59,30 @@ lappend lines "`make trim` of $date ran, at each process corner and on one core 
 lappend lines "```" $command "```" ""
 lappend lines "For each corner, scripts/trim.tcl scales every wire capacitor (Cw) of the extracted column\
 by the corner's wiring factor (1.1 where the corner's cap is wcs, 0.9 at bcs, 1.0 at typ, design\
-review M5). It then steps TRIM from 7 down on the read_path deck with the scaled wiring, at 1.08 and\
-1.32 V and -40 and 125 C, and keeps the first code whose split_mv is 90 mV or more at all four. A\
-code is left at its first failing end, and the low supply at 125 C, the thinnest end, runs first.\
-At the chosen code the four ends run again with the nominal wiring, and March C- on the whole macro\
-(benches/march.sp, scaled wiring) confirms the code at the corner's own supply and temperature." ""
+review M5). It then steps TRIM from 7 down on the read_path deck, at 1.08 and 1.32 V and -40 and\
+125 C, and keeps the first code whose split_mv is 90 mV or more at all four ends with both the\
+scaled wiring and the nominal one that signoff simulates. At a factor of 1.0 the two are one\
+netlist, so each end runs once. A code is left at its first failing run: the low supply runs\
+first, each end in the thinner wiring first. The next faster code then runs at the chosen code's\
+thinnest end, where it must fail, and March C- on the whole macro (benches/march.sp) confirms the\
+code at that end, in the wiring that is thinnest there." ""
 lappend lines "## Codes" ""
-lappend lines "| corner | cap | factor | code | smallest split, scaled | smallest split, nominal | March C- | run time |"
-lappend lines "|---|---|---|---|---|---|---|---|"
+lappend lines "| corner | cap | factor | code | smallest split, scaled | smallest split, nominal | thinnest end | next faster code there | March C- at the thinnest end | run time |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set result [dict get $results $corner]
     if {$result eq ""} {
-        lappend lines "| $corner | | | none | | | | |"
+        lappend lines "| $corner | | | none | | | | | | |"
         continue
     }
     set summary [dict get $result summary]
-    foreach name {cap factor code split_scaled_mv split_nominal_mv march_bits_correct march_bits_read seconds} {
+    foreach name {cap factor code split_scaled_mv split_nominal_mv thinnest faster_status march_bits_correct march_bits_read seconds} {
         set $name [expr {[dict exists $summary $name] ? [dict get $summary $name] : ""}]
     }
     set march [expr {$march_bits_correct eq "" ? "not run" : "$march_bits_correct of $march_bits_read"}]
     set minutes [format %.1f [expr {$seconds / 60.0}]]
-    lappend lines "| $corner | $cap | $factor | $code | [show $split_scaled_mv { mV}] | [show $split_nominal_mv { mV}] | $march | $minutes min |"
+    set faster [expr {$faster_status eq "" ? "none" : "[expr {$code + 1}]: $faster_status"}]
+    lappend lines "| $corner | $cap | $factor | $code | [show $split_scaled_mv { mV}] | [show $split_nominal_mv { mV}] | [show $thinnest] | $faster | $march | $minutes min |"
 }
 lappend lines ""
 if {[llength $failures]} {
@@ -103,11 +106,14 @@ foreach corner $corners {
 
     # the chosen code's splits with both wirings
     if {$code >= 0} {
-        lappend lines "Split at code $code in mV, with the column's wiring scaled by [dict get $summary factor] and nominal:" ""
+        set factor [dict get $summary factor]
+        set same [expr {"scaled" ni [trim::wirings $factor]}]
+        lappend lines "Split at code $code in mV, with the column's wiring scaled by $factor and nominal[expr {$same ? " (one netlist at this factor)" : ""}]:" ""
         lappend lines "| supply | temperature | scaled | nominal |" "|---|---|---|---|"
         foreach end $trim::ends {
             set row [list [lindex $end 0] V [lindex $end 1] C]
             foreach wiring {scaled nominal} {
+                if {$same} { set wiring nominal }
                 set split none
                 foreach step [dict get $result steps] {
                     if {[dict get $step wiring] eq $wiring && [dict get $step code] == $code && [trim::same_end $step $end]} {
@@ -129,8 +135,9 @@ foreach corner $corners {
     }
     if {[dict exists $summary march_seconds]} {
         set cause [dict get $summary march_cause]
-        lappend lines "" "March C- at code [dict get $summary code]: [dict get $summary march_bits_correct]\
-of [dict get $summary march_bits_read] bits correct in [dict get $summary march_seconds] s[expr {$cause eq "" ? "" : " ($cause)"}]."
+        lappend lines "" "March C- at code [dict get $summary code], [dict get $summary thinnest]:\
+[dict get $summary march_bits_correct] of [dict get $summary march_bits_read] bits correct in\
+[dict get $summary march_seconds] s[expr {$cause eq "" ? "" : " ($cause)"}]."
     }
 }
 trim::write_text records/trim.md "[join $lines \n]\n"
@@ -146,7 +153,8 @@ if {[llength $failures]} {
 set rows [list process_index,corner,code,source]
 lappend rows "# Written by make trim ($command), $date, from its step tables (records/trim.md)."
 lappend rows "# The first code from 7 down whose split_mv is 90 mV or more at 1.08 and 1.32 V, -40 and 125 C,"
-lappend rows "# on the read_path deck with the extracted column's wiring scaled to the corner, confirmed by March C-."
+lappend rows "# on the read_path deck with the extracted column's wiring nominal and scaled to the corner,"
+lappend rows "# confirmed by March C- at the code's thinnest end."
 foreach corner $corners {
     set summary [dict get [dict get $results $corner] summary]
     lappend rows "[dict get $summary process_index],$corner,[dict get $summary code],make trim $date"

@@ -168,33 +168,66 @@ proc trim::status_at {steps wiring code end} {
     return $result
 }
 
-# Whether a code passes at every end: 1, or 0 with a failing end recorded, or missing
-proc trim::code_passes {steps wiring code} {
+# Wirings that a code must pass, the thinner first: more wire capacitance leaves less split.
+# At a factor of 1.0 the scaled wiring is the nominal one, so each end runs once.
+proc trim::wirings {factor} {
+    if {$factor == 1.0} { return {nominal} }
+    if {$factor < 1.0} { return {nominal scaled} }
+    return {scaled nominal}
+}
+
+# Whether a code passes at every end in every wiring: 1, or 0 with a failing end recorded,
+# or missing
+proc trim::code_passes {steps wirings code} {
     variable ends
     set passes 0
     set fails 0
-    foreach end $ends {
-        switch -- [status_at $steps $wiring $code $end] {
-            pass { incr passes }
-            short - error { incr fails }
+    foreach wiring $wirings {
+        foreach end $ends {
+            switch -- [status_at $steps $wiring $code $end] {
+                pass { incr passes }
+                short - error { incr fails }
+            }
         }
     }
-    if {$passes == [llength $ends]} { return 1 }
+    if {$passes == [llength $ends] * [llength $wirings]} { return 1 }
     if {$fails > 0} { return 0 }
     return missing
 }
 
-# First code from 7 down that passes at every end; every code above it must have a
-# recorded failing end, or the table is cut short. Returns -1 when no code passes.
-proc trim::first_code {steps {wiring scaled}} {
+# First code from 7 down that passes at every end in every wiring; every code above it must
+# have a recorded failing end, or the table is cut short. Returns -1 when no code passes.
+proc trim::first_code {steps {wirings scaled}} {
     variable codes
     foreach code $codes {
-        switch -- [code_passes $steps $wiring $code] {
+        switch -- [code_passes $steps $wirings $code] {
             1 { return $code }
             missing { error "code $code has no failing end and is not passed at every end" }
         }
     }
     return -1
+}
+
+# End and wiring where a code's split is smallest: {vdd temp wiring split}
+proc trim::thinnest_end {steps wirings code} {
+    variable ends
+    set thinnest {}
+    foreach wiring $wirings {
+        foreach end $ends {
+            if {[status_at $steps $wiring $code $end] ne "pass"} {
+                error "code $code does not pass $wiring at [join $end { V, }] C"
+            }
+            foreach step $steps {
+                if {[dict get $step wiring] ne $wiring || [dict get $step code] != $code} continue
+                if {![same_end $step $end]} continue
+                set split [dict get $step split_mv]
+                if {$thinnest eq "" || $split < [lindex $thinnest 3]} {
+                    set thinnest [list {*}$end $wiring $split]
+                }
+            }
+        }
+    }
+    return $thinnest
 }
 
 # Smallest split of a code over the four ends

@@ -143,6 +143,20 @@ check trim_first_code_four {
     expect_equal [trim::smallest_split $steps nominal 4] 108.8 "nominal split"
     expect_equal [trim::status_at $steps scaled 6 {1.08 125}] error "failed run"
 }
+check trim_code_needs_both_wirings {
+    set steps [steps_of nominal_short]
+    expect_equal [trim::code_passes $steps {nominal scaled} 4] 0 "code 4, both wirings"
+    expect_equal [trim::code_passes $steps scaled 4] missing "code 4, scaled alone"
+    expect_equal [trim::first_code $steps {nominal scaled}] 3 "code"
+    expect_equal [trim::first_code $steps {scaled nominal}] 3 "code, wirings in the other order"
+    expect_equal [trim::thinnest_end $steps {nominal scaled} 3] {1.08 -40 nominal 181.9} "thinnest end"
+    expect_error {trim::thinnest_end $steps {nominal scaled} 4} "code 4 does not pass"
+}
+check trim_wirings_thinner_first {
+    expect_equal [trim::wirings 1.0] nominal "typ"
+    expect_equal [trim::wirings 0.9] {nominal scaled} "bcs"
+    expect_equal [trim::wirings 1.1] {scaled nominal} "wcs"
+}
 check trim_smallest_split_either_order {
     foreach case {worst_first worst_last} {
         set steps [steps_of $case]
