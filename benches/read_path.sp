@@ -25,11 +25,11 @@ VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 * the sparse solver's within 0.01 mV. Its 11 pA a node at 1.08 V is no figure of this bench.
 .option rshunt=1e11
 
-* The transient's step is bounded only by tran's 100 ps, which put SAE 84 ps late and the split
-* 63 mV high at ss, 1.08 V, -40 C, code 4. Corners of a source every 20 ps over the two timed
-* reads hold the split within 2 mV of runs at a 5 ps step. Each window runs from 0.1 ns before
-* the read's clock edge to 0.25 ns past its last Q at the slowest end; a tmax of 1 ns outside
-* them moved t_access by 14 ps and is not used (records/ci_cost.md).
+* Sines across capacitors bound the step in each timed read through the error control, with no
+* breakpoints: near 2 ps for 0.5 ns after the clock edge, 1.3 ps from there until SAE rises and
+* 3.5 ps until every Q has settled. A 20 ps grid left the split 11 mV high at ff; this deck is
+* within 1 mV and 1 ps of a 2.5 ps grid. tran's 100 ps holds elsewhere, as 200 ps moved t_access
+* by 4 ps (records/read_convergence.md).
 .include $ROOT/benches/read_grid.sp
 .csparam vsup = {vdd}
 .control
