@@ -115,14 +115,28 @@ Xsae_load_14 sae vdd vdd q_load vdd 0 sense_amp
 XCQ q 0 cparasitic C=20f
 XIQ qn q vdd 0 sg13g2_inv_1
 
-* read_path's solver settings; a 10 ps step, because tran's default bound of the step put SAE
-* and the word line tens of ps late
+* step bound over the timed reads
+* A sine across a capacitor holds the step near 2 ps from the precharge's release to past SAE,
+* without breakpoints, and the step grows to 250 ps elsewhere. Each window starts on a
+* breakpoint, where the step is already small, and lasts a whole number of periods, so that its
+* second sine cancels the first (records/model_convergence.md).
+Vwindow_35 window_35 0 sin(0 1 50g 35n)
+Vclose_35 close_35 window_35 sin(0 -1 50g 35.7n)
+Vwindow_45 window_45 close_35 sin(0 1 50g 45n)
+Vclose_45 close_45 window_45 sin(0 -1 50g 45.7n)
+Vwindow_55 window_55 close_45 sin(0 1 50g 55n)
+Vclose_55 close_55 window_55 sin(0 -1 50g 55.7n)
+Vwindow_65 window_65 close_55 sin(0 1 50g 65n)
+Vclose_65 close_65 window_65 sin(0 -1 50g 65.7n)
+Cwindow close_65 0 1p
+
+* read_path's solver settings
 .option method=gear reltol=1e-3 klu rshunt=1e12
 .nodeset v(dl_in)=0
 
 .control
 save q wl0 wl15 sae xdut.bl xdut.blb
-tran 10p 72n
+tran 10p 72n 0 250p
 let last = length(time) - 1
 if time[last] lt 71.9n
   echo "model_column: error: the transient stopped early"

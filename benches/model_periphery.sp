@@ -185,8 +185,18 @@ Xwrite13 wden dq13 vdd vdd vdd 0 write_driver
 Xwrite14 wden dq14 vdd vdd vdd 0 write_driver
 Xwrite15 wden dq15 vdd vdd vdd 0 write_driver
 
-* read_path's solver settings; a 10 ps step, because tran's default bound of the step put SAE
-* and the word line tens of ps late
+* step bound over the timed reads
+* A sine across a capacitor holds the step near 4 ps from the clock's rising corner to past
+* the word line, without breakpoints, and the step grows to 250 ps elsewhere. Each window starts
+* on a breakpoint, where the step is already small, and lasts a whole number of periods, so that
+* its second sine cancels the first (records/model_convergence.md).
+Vwindow_15 window_15 0 sin(0 1 25g 15n)
+Vclose_15 close_15 window_15 sin(0 -1 25g 16.32n)
+Vwindow_25 window_25 close_15 sin(0 1 25g 25n)
+Vclose_25 close_25 window_25 sin(0 -1 25g 26.32n)
+Cwindow close_25 0 1p
+
+* read_path's solver settings
 .option method=gear reltol=1e-3 klu rshunt=1e12
 * the delay chain fails gmin stepping when cold: seed its input low
 .nodeset v(dl_in)=0
@@ -195,7 +205,7 @@ Xwrite15 wden dq15 vdd vdd vdd 0 write_driver
 save clk acc wlen wl0 wl15 sae
 let half = vsup / 2
 foreach pass 7
-  tran 10p 32n
+  tran 5p 32n 0 250p
   let last = length(time) - 1
   if time[last] lt 31.9n
     echo "model_periphery: error: the transient stopped early"

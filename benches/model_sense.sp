@@ -99,6 +99,18 @@ Xnext qn q vdd 0 sg13g2_inv_1
 .ic v(xsa.hold)=0
 .nodeset v(dl_in)=0
 
+* step bound over the timed decisions
+* A sine across a capacitor holds the step near 2.3 ps from DL_IN's rising corner to past Q,
+* without breakpoints, and the step grows to 250 ps elsewhere. Each window starts on a
+* breakpoint, where the step is already small, and lasts a whole number of periods, so that its
+* second sine cancels the first (records/model_convergence.md).
+.param window=1
+Vwindow_0 window_0 0 sin(0 {window} 15g 0.3n)
+Vclose_0 close_0 window_0 sin(0 {-window} 15g 1.5n)
+Vwindow_10 window_10 close_0 sin(0 {window} 15g 10.3n)
+Vclose_10 close_10 window_10 sin(0 {-window} 15g 11.5n)
+Cwindow close_10 0 1p
+
 .option method=gear reltol=1e-4
 .csparam vsup={vdd}
 
@@ -123,7 +135,7 @@ foreach index 0 1
   set vtry = "$&value"
   alterparam vin = $vtry
   reset
-  tran 5p 14n
+  tran 5p 14n 0 250p
   let t_rise_decide = -1
   let t_rise_q = -1
   let t_fall_decide = -1
@@ -162,7 +174,7 @@ end
 * the delay line at its slowest code
 alterparam code = 0
 reset
-tran 5p 3n
+tran 5p 3n 0 250p
 let t_line = -1
 meas tran t_line trig v(dl_in) val=$half rise=1 targ v(sae) val=$half rise=1
 if t_line le 0
@@ -174,6 +186,9 @@ echo "line_0 = $&value"
 alterparam code = 7
 
 * offset: signed input at which the decision flips, bisected from +-40 mV in 10 halvings
+* The bisection reads only the latch's end state, which gives the same offset at a 20 ps step
+* without the windows as at 1.25 ps.
+alterparam window = 0
 set upper = 0.04
 set lower = -0.04
 set step = 0
@@ -194,7 +209,7 @@ repeat 12
   end
   alterparam vin = $vtry
   reset
-  tran 5p 2.3n
+  tran 20p 2.3n
   let last = length(v(q)) - 1
   let q_end = v(q)[last]
   let a_end = v(xsa.latch_bl)[last]
