@@ -6,6 +6,8 @@
 #   tran=LINE          replaces the deck's tran line (e.g. "tran 100p 656n 0 1n")
 #   option=TEXT        adds ".option TEXT" after the deck's last .option line
 #   grid=A:B:PS        adds a source with a corner every PS ps from A to B ns (more than one may be given)
+#   line=TEXT          adds a netlist line after the deck's last .option line (a source, say)
+#   wires=F            scales the extracted column's wire capacitors (Cw) by F, as make trim does
 #   nogrid             drops the deck's own time grid (the source Vgrid and its resistor)
 #   sub=OLD=>NEW       replaces the text OLD by NEW in every line of the deck
 #   pre=LINE           adds a control line before the tran line (a save, say)
@@ -33,11 +35,15 @@ set nogrid 0
 set added {}
 set before {}
 set subs {}
+set lines_added {}
+set wires ""
 foreach edit $edits {
     if {[regexp {^tran=(.*)$} $edit -> v]} { set tran $v
     } elseif {[regexp {^option=(.*)$} $edit -> v]} { lappend options $v
     } elseif {[regexp {^grid=([0-9.]+):([0-9.]+):([0-9.]+)$} $edit -> a b ps]} { lappend grids [list $a $b $ps]
     } elseif {$edit eq "nogrid"} { set nogrid 1
+    } elseif {[regexp {^line=(.*)$} $edit -> v]} { lappend lines_added $v
+    } elseif {[regexp {^wires=([0-9.]+)$} $edit -> v]} { set wires $v
     } elseif {[regexp {^meas=(.*)$} $edit -> v]} { lappend added $v
     } elseif {[regexp {^pre=(.*)$} $edit -> v]} { lappend before $v
     } elseif {[regexp {^sub=(.*)=>(.*)$} $edit -> a b]} { lappend subs $a $b
@@ -81,13 +87,14 @@ foreach line $lines {
     }
     if {$k == $last_option} {
         foreach o $options { lappend out ".option $o" }
+        foreach l $lines_added { lappend out $l }
         set n 0
         foreach g $grids {
             lassign $g a b ps
             set points [expr {int(round(($b - $a) * 1000 / $ps))}]
             set pwl "Vvgrid$n vgrid$n 0 pwl(0 0"
             for {set i 0} {$i <= $points} {incr i} {
-                append pwl [format " %.3fn %d" [expr {$a + $i * $ps / 1000.0}] [expr {$i % 2}]]
+                append pwl [format " %.4fn %d" [expr {$a + $i * $ps / 1000.0}] [expr {$i % 2}]]
             }
             lappend out "$pwl)" "Rvgrid$n vgrid$n 0 1meg"
             incr n
@@ -97,6 +104,14 @@ foreach line $lines {
 }
 if {!$found} { puts stderr "run_variant: no tran line in $deck"; exit 1 }
 if {$nogrid && [string match -nocase "*vgrid grid*" [join $out \n]]} { puts stderr "run_variant: the grid is still there"; exit 1 }
+# scale the column's wiring in the copied netlist
+if {$wires ne ""} {
+    source [file join [file dirname [info script]] trim_search.tcl]
+    set cells [file join $to cells.spice]
+    lassign [trim::scale_wires [trim::read_text $cells] $wires] scaled count
+    trim::write_text $cells $scaled
+    puts "wires_scaled = $count"
+}
 set f [open [file join $to run.sp] w]
 puts -nonewline $f [join $out \n]
 close $f
@@ -110,8 +125,8 @@ close $log
 foreach line [split $text \n] {
     if {[regexp {^\s*(\w+)\s*=\s*([-0-9.eE+]+)\s*$} $line -> name value]} { puts "$name = $value" }
 }
-foreach key {{Accepted timepoints} {Rejected timepoints}} {
-    if {[regexp "$key = (\\d+)" $text -> n]} { puts "[string map {{ } _} [string tolower $key]] = $n" }
+foreach key {{Accepted timepoints} {Rejected timepoints} {Transient iterations} {Transient time}} {
+    if {[regexp "$key = (\\S+)" $text -> n]} { puts "[string map {{ } _} [string tolower $key]] = $n" }
 }
 puts "wall_s = $wall"
 if {$status} { puts stderr "run_variant: ngspice failed: $err"; exit 1 }

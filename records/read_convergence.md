@@ -36,11 +36,11 @@ iterations do not depend on the load and are the measure of cost. The base folde
     signoff sim signoff/clinch.toml read_path --corner fs --at vdd=1.08 --at temp=-40 -j 1 --out /work/runs/h1/base_fs
     signoff sim signoff/clinch.toml read_path --corner ss --at vdd=1.08 --at temp=125 -j 1 --out /work/runs/h1/base_ss
 
-Every other run is `tclsh run_variant.tcl FOLDER OUT EDIT...` on one of these folders
-(spec/read_path/CORNER), with a copy of scripts/run_variant.tcl that has three changes: it writes
-a grid's corners to 0.1 ps (the project's copy rounds them to 1 ps, which makes a 2.5 ps grid
-uneven), `line=TEXT` adds a netlist line after the deck's last .option, and `wires=F` scales the
-extracted column's Cw capacitors as make trim does (trim::scale_wires). The cases and their edits:
+Every other run is `tclsh scripts/run_variant.tcl FOLDER OUT EDIT...` on one of these folders
+(spec/read_path/CORNER). Three of its features came with these runs: grid corners written to
+0.1 ps (at 1 ps a 2.5 ps grid came out uneven), `line=TEXT`, which adds a netlist line after the
+deck's last .option, and `wires=F`, which scales the extracted column's Cw capacitors as make
+trim does (trim::scale_wires). The cases and their edits:
 
 | case | folder | edits |
 |---|---|---|
