@@ -245,8 +245,10 @@ order to one, then at most doubles it, so every 20 ps took about 4.4 points (2, 
 and the two 3.3 ns windows took 61% of the run (records/ci_cost.md). A 40 ps grid halves the
 points but moved the split at fs, 1.08 V, -40 C by 7.2 mV; trtol of 1 or 2 with no grid moved
 it by 18.7 and 32.8 mV; a bound of 1 ns outside the windows moved t_access by 14 ps. Only the
-windows' ends moved: they now stop 0.27 ns after the last Q of the slowest end, with the grid's
-corners unchanged up to there.
+windows' ends moved: they stopped 0.27 ns after the last Q of the slowest end as timed from the
+clock pin, with the grid's corners unchanged up to there. Timed from the clock source, which
+the windows follow, that Q came 2.57 ns after the edge, so the windows closed only 26 ps after
+it. The grid was later replaced (below).
 
 **The macro checker's SAE came 40 ps late at ss.** Against a run of the same deck with a 10 ps
 grid over the last read, the interval from word line 15's rise to SAE's was 197.4 against
@@ -265,6 +267,32 @@ more than the other cuts saved; it was taken back. The checker keeps tran's 100 
 reads carry about 60 mV more split than the transistors give at ss, and the gap stays on the
 pending list (checker_sae_timing); read_path judges the split (records/ci_cost.md).
 
+**read_path's split was 11 mV high at ff, and codes 4 at ff and fs were chosen on it.** The
+20 ps grid had been compared only with the deck before it and with one 5 ps run at ss. Halving
+the grid at the thinnest ends (ff and fs, 1.08 V, -40 C, code 4) gave 94.5, 84.8, 83.7 and
+83.2 mV at ff for 20, 10, 5 and 2.5 ps, and 91.2, 88.6, 87.9 and 87.8 mV at fs. Each grid
+corner is a breakpoint, so every step inside the grid was taken at order one, and the delay
+line's edges came late. A 5 ps grid is converged (halving it moves the split by 0.45 mV and the
+times by 0.11 ps at most) but costs three times the points. read_path now bounds its step with
+three sines across capacitors and no breakpoints, two of them gated by SAE and by the Q pins so
+that the fine step ends where the figures stop needing it at every corner, code and mismatch
+sample. It is within 0.7 mV and 0.63 ps of the 2.5 ps grid at ff, fs and ss, and within 0.46 mV
+and 0.41 ps of its own half step, for 1.3 to 1.9 times the old grid's points
+(records/read_convergence.md). A sine bounds the step only while the step is already below its
+period: entered with a 100 ps step, a 47 GHz sine let the steps stay at 60 to 100 ps, because
+the sampled sine aliased. Each source therefore starts on the clock's corner, a breakpoint. With
+the converged deck code 4 fails bitline_split at ff and fs, and `make trim` was run again.
+
+**The model's block decks were not converged at their 10 ps step either.** Halving it moved ACC
+to SAE by 2.2 ps in the periphery deck, the column's early split by 4.4 mV and the delay line's
+code 0 by 3.1 ps, which is 7 to 14 mV of the model's split (3.26 mV a ps). Each deck now bounds
+its step with a sine over the edges that it times, opening on a breakpoint of its own sources and
+closed by a second sine of opposite sign after a whole number of periods, and 250 ps elsewhere.
+Every figure is within 1 ps and 1 mV of the converged plain step, and the three decks take 263 s
+against 394 s (records/model_convergence.md). The model's split at code 3 fell from 198.8 to
+190.8 mV. A grid of corners was a fifth cheaper and also within 1 ps, but all its errors pushed
+the model's split the same way, by 2.1 mV against 0.8 for the sines.
+
 **A .nodeset did not hold the cells' data through the operating point.** hold_leak's first
 version without writes seeded the alternating words with .nodeset, and every cell came out at
 its metastable point (0.585 and 0.570 V at ff, 1.32 V, 125 C) after gmin stepping; why the
@@ -281,7 +309,8 @@ by ngspice without a word, so the copies are separate instances again, at reltol
 **The model's split was 44% below read_path's** (76 against 137 mV) with the block decks at
 a 10 ps step. The block decks were moved to read_path's 100 ps bound, which brought the error to
 22%, before read_path itself was found to read 63 mV high with that bound (Benches and
-simulation). With read_path's time grid, the block decks are back at a 10 ps step.
+simulation). With read_path's time grid, the block decks went back to a 10 ps step, which was
+not converged either (Benches and simulation).
 
 **The sense decision was timed at the wrong node.** With the StrongARM's output node at
 mid-rail as the decision, the time from there to Q still grew by 0.1 ns from a 200 mV to a
@@ -311,3 +340,20 @@ the patch draws it at 1 um, where the word line comes after SAE.
 of the table that passes at every end, and that check refuses a table in which a higher code has
 no failing end, so it stopped on code 6, not yet run. The loop now stops at the first code that
 passes at every end, judged on that code alone, and the whole table is checked once at the end.
+
+**The trim kept code 4 at ff on the scaled wiring while the nominal wiring failed it.** It
+searched on the column's wiring scaled to the corner and ran the nominal wiring only at the code
+it had kept, so at ff (wiring 0.9, less capacitance, more split) code 4 passed with 98.5 mV where
+the nominal wiring that signoff simulates gave 83.7 mV on a converged step. A code now passes
+only when both wirings reach 90 mV at all four ends, the thinner wiring first; at a wiring
+factor of 1.0 the two are one netlist and each end runs once. March C- ran at the corner's own
+supply and temperature, never where the code is thinnest; it now runs at the chosen code's
+thinnest end, in the wiring that is thinnest there, and the next faster code runs there too.
+
+## Recipes
+
+**`make checker` failed at once on a fresh clone.** The recipe wrote its own log into the folder
+that it then gave signoff as --out, and signoff refuses an output folder that holds files it did
+not write. The log now goes beside the folder, and `make test` runs the same recipe on a short
+bench (tests/cases/checker_short.toml: two words written and read on the whole macro) and checks
+that both words are printed as they are read.
