@@ -343,8 +343,8 @@ passes at every end, judged on that code alone, and the whole table is checked o
 
 **The trim kept code 4 at ff on the scaled wiring while the nominal wiring failed it.** It
 searched on the column's wiring scaled to the corner and ran the nominal wiring only at the code
-it had kept, so at ff (wiring 0.9, less capacitance, more split) code 4 passed with 98.5 mV where
-the nominal wiring that signoff simulates gave 83.7 mV on a converged step. A code now passes
+it had kept, so at ff (wiring 0.9, less capacitance, more split) code 4 passed with 98.7 mV where
+the nominal wiring that signoff simulates gave 83.6 mV on the converged deck. A code now passes
 only when both wirings reach 90 mV at all four ends, the thinner wiring first; at a wiring
 factor of 1.0 the two are one netlist and each end runs once. March C- ran at the corner's own
 supply and temperature, never where the code is thinnest; it now runs at the chosen code's
