@@ -230,3 +230,14 @@ configurations SIGNOFF PASS, 51.1 min wall and 222.2 min of user CPU; by the run
 not of the same speed, so the cuts (hold_leak 3.3 min, read_path 12% of its time points,
 supply_current 18% of its time points) do not show as a smaller whole. The whole stays past
 the 100 core-minutes aimed at (README, Run times; pending, ci_core_minutes).
+
+## Found later: the steps compared here were not converged
+
+Each comparison above held a cheaper deck to the deck before it, not to a converged one. Halving
+the steps at the thinnest ends later showed that read_path's 20 ps grid read the split 3.4 mV
+high at fs and 11 mV high at ff, 1.08 V, -40 C, code 4, and that the model's block decks at their
+10 ps step were off by up to 2.2 ps and 4.4 mV; neither step was taken on convergence, and the
+block decks' step could in fact be bounded more cheaply. Both are replaced by decks within 1 mV
+and 1 ps of their converged steps (records/read_convergence.md, records/model_convergence.md).
+The windows of read_path's grid were also said to end 0.27 ns after the last Q of the slowest
+end; timed from the clock source, which the windows follow, they ended 26 ps after it.
