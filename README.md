@@ -141,6 +141,10 @@ calls:
 make test
 ```
 
+It runs the project's own tests (tests/run.tcl), the rule script on the drawn column, and the
+`make checker` recipe itself on a two-word case (tests/cases/checker_short.toml, about 1.5 min),
+which must print both words as they are read.
+
 `make seq-bench` runs the sequencer's bench and reset test, and `make seq-flow` places and
 routes the sequencer and prints its slack (doc/sequencer.md).
 
