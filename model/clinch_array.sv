@@ -4,18 +4,18 @@
 module clinch_array_model #(
     // Defaults are the figures that benches/model_vs_column.tcl measured at tt (1.2 V, 25 C).
     // Times in ns, voltages in mV, slope in mV/ns.
-    parameter real t_clk_acc   = 0.3738,   // CLK rise to ACC, mapped sequencer
-    parameter real t_wlen      = 0.4112,   // ACC to WLEN, ctrl
-    parameter real t_decode    = 0.1262,   // WLEN to word line, row_decoder
-    parameter real t_line0     = 0.4728,   // ACC to SAE at code 7, ctrl and delay_line
-    parameter real t_tap       = 0.03816,  // one trim step, delay_line
-    parameter real s_split     = 3254.0,   // bit-line split slope, extracted column
-    parameter real t_on        = 0.02698,  // word line 50% to the split's start, extracted column
+    parameter real t_clk_acc   = 0.3721,   // CLK rise to ACC, mapped sequencer
+    parameter real t_wlen      = 0.4103,   // ACC to WLEN, ctrl
+    parameter real t_decode    = 0.1258,   // WLEN to word line, row_decoder
+    parameter real t_line0     = 0.4704,   // ACC to SAE at code 7, ctrl and delay_line
+    parameter real t_tap       = 0.03780,  // one trim step, delay_line
+    parameter real s_split     = 3255.9,   // bit-line split slope, extracted column
+    parameter real t_on        = 0.02693,  // word line 50% to the split's start, extracted column
     parameter real v_offset    = 13.01,    // sense amplifier offset, nominal, worse side
-    parameter real t_sense_ref = 0.4814,   // SAE to the SR latch's switch at v_sense_ref
-    parameter real tau_sense   = 0.07861,  // regeneration time constant of the latch
+    parameter real t_sense_ref = 0.4818,   // SAE to the SR latch's switch at v_sense_ref
+    parameter real tau_sense   = 0.07888,  // regeneration time constant of the latch
     parameter real v_sense_ref = 50.0,     // input split of the first sense simulation
-    parameter real t_out       = 0.08400   // SR latch to Q, output inverter into its load
+    parameter real t_out       = 0.08388   // SR latch to Q, output inverter into its load
 ) (
     input  logic        CLK,
     input  logic        RST_N,

@@ -37,23 +37,24 @@ V_split (in mV) can be read as the real variables `t_q` and `v_split` of the mod
 
 ## Parameters
 
-The defaults are the figures that `model_vs_column` measured at tt (1.2 V, 25 C),
-so a bench that instantiates the model without overrides gets the typical macro.
+The defaults are the figures that `model_vs_column` measured at tt (1.2 V, 25 C) on the
+converged block decks (`signoff sim signoff/clinch.toml model_vs_column --corner tt -j 1`, run of
+2026-12-25), so a bench that instantiates the model without overrides gets the typical macro.
 
 | parameter | default | unit | measured on |
 |---|---|---|---|
-| t_clk_acc | 0.3738 | ns | mapped sequencer, CLK pin to ACC, mean of the two timed reads |
-| t_wlen | 0.4112 | ns | ctrl, ACC to WLEN |
-| t_decode | 0.1262 | ns | row_decoder, WLEN to the addressed word line |
-| t_line0 | 0.4728 | ns | ctrl and delay_line, ACC to SAE at code 7 |
-| t_tap | 0.03816 | ns | delay_line, (code 0 - code 7) / 7 |
-| s_split | 3254 | mV/ns | extracted column, split at SAE for two SAE delays |
-| t_on | 0.02698 | ns | extracted column, from the same two points |
+| t_clk_acc | 0.3721 | ns | mapped sequencer, CLK pin to ACC, mean of the two timed reads |
+| t_wlen | 0.4103 | ns | ctrl, ACC to WLEN |
+| t_decode | 0.1258 | ns | row_decoder, WLEN to the addressed word line |
+| t_line0 | 0.4704 | ns | ctrl and delay_line, ACC to SAE at code 7 |
+| t_tap | 0.03780 | ns | delay_line, (code 0 - code 7) / 7 |
+| s_split | 3256 | mV/ns | extracted column, split at SAE for two SAE delays |
+| t_on | 0.02693 | ns | extracted column, from the same two points |
 | v_offset | 13.01 | mV | sense_amp with the column's loads, bisected, magnitude |
-| t_sense_ref | 0.4814 | ns | sense_amp, SAE to HOLD_B at 50 mV |
-| tau_sense | 0.07861 | ns | sense_amp, from 50 and 200 mV |
+| t_sense_ref | 0.4818 | ns | sense_amp, SAE to HOLD_B at 50 mV |
+| tau_sense | 0.07888 | ns | sense_amp, from 50 and 200 mV |
 | v_sense_ref | 50 | mV | the first sense input |
-| t_out | 0.08400 | ns | sense_amp, HOLD_B to Q into 20 fF and one sg13g2_inv_1 |
+| t_out | 0.08388 | ns | sense_amp, HOLD_B to Q into 20 fF and one sg13g2_inv_1 |
 
 Every time is taken at 50% of the supply. The split fit gives s_split and t_on from two
 points, so s_split carries the whole bit-line capacitance, the devices and the sense
@@ -74,10 +75,12 @@ W15 = FFFF, read W15, read W0, read W15) and compares the last two reads.
 | benches/model_sense.sp | sense_amp, fed by delay_line | the column's bit-line devices and wiring, 15 more sense amplifiers on SAE, Q load |
 | benches/read_path.sp | whole macro | as in the row read_access |
 
-The periphery and column decks run with read_path's solver settings (gear, reltol 1e-3, KLU)
-at a 10 ps step, and read_path bounds its step over the timed reads with its time grid. With
-tran's default bound of 100 ps, SAE came tens of ps late in every deck and read_path's split
-read 63 mV high at ss.
+The periphery and column decks run with read_path's solver settings (gear, reltol 1e-3, KLU).
+Every deck bounds its step over the edges that it times with a sine across a capacitor, which
+sets no breakpoints, and each figure is within 1 ps and 1 mV of the same deck at a converged
+plain step (records/model_convergence.md, records/read_convergence.md). With tran's default
+bound of 100 ps, SAE came tens of ps late in every deck; at a plain 10 ps step the periphery
+deck was still 2.2 ps off and the model's split 8 mV high.
 
 In the CI run of 2026-12-25 (`signoff run signoff/clinch.toml`, tt, trim code 3):
 
