@@ -109,10 +109,12 @@ levels:
 	tclsh scripts/write_codes.tcl trim/codes.csv $(BUILD)/trim/codes.sp
 
 # project tests: tester, trim-code writer, sequencer netlister, rule script; then the rules on
-# the column, and make checker's recipe on two words, which must print both as they are read
+# the column, the sequencer's bench, and make checker's recipe on two words, which must print
+# both as they are read
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) rules
+	$(MAKE) seq-bench
 	$(MAKE) --no-print-directory checker CHECKER_CONFIG=tests/cases/checker_short.toml \
 	    CHECKER_BENCH=checker_short CHECKER_OUT=$(BUILD)/checker_short > $(BUILD)/checker_short.txt 2>&1; status=$$?; \
 	  cat $(BUILD)/checker_short.txt; [ $$status -eq 0 ] || exit 1; \
