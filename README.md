@@ -145,8 +145,9 @@ It runs the project's own tests (tests/run.tcl), the rule script on the drawn co
 seq-bench`, and the `make checker` recipe itself on a two-word case
 (tests/cases/checker_short.toml, about 1.5 min), which must print both words as they are read.
 `make seq-flow` runs in CI as signoff's seq_flow bench. `make trim`, `make march`, `make
-crossings` and `make datasheet-plots` below are not run by `make test`: the shortest case of
-each is a whole-macro run of half an hour or more.
+crossings` and `make datasheet-plots` below are not run by `make test`: they take from 11 min
+on 2 cores (`make crossings`) to hours (`make trim`), and `make datasheet-plots` reads the run
+folder of `make trim`.
 
 `make seq-bench` runs the sequencer's bench and reset test, and `make seq-flow` places and
 routes the sequencer and prints its slack (doc/sequencer.md).
