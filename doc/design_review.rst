@@ -165,7 +165,7 @@ Milestone 2 and 3 sections
        loads follow the drawn cell.
      - supply_current at tt with each block on its own supply, before and after.
 
-Review of the landed macro (D1 to D15) and of the plan after the milestones (B1 to B5)
+Review of the landed macro (D1 to D16) and of the plan after the milestones (B1 to B5)
 --------------------------------------------------------------------------------------
 
 After both configurations ended in SIGNOFF PASS, three reviewers read the netlists, benches,
@@ -174,8 +174,9 @@ layout scripts, model, trim and records side by side and ran short single-core s
 landed figures, by hand arithmetic (B1 to B5). The plan takes them in four steps: the cost of
 proof first (Step 0: M2, B5), then the sense timing (Step 1: D2, D3, D7 to D14, B1), the
 retention mode in a column that tiles (Step 2: D1, D4 to D6, B2 to B4) and the whole core
-drawn (Step 3: D15). Only Step 0 is built; every other finding here is open, and its test is
-named where the step that builds it will run it.
+drawn (Step 3: D15). A later review of the read benches' time step (D16) was taken before
+Step 1. Step 0 and D16 are built; every other finding here is open, and its test is named
+where the step that builds it will run it.
 
 .. list-table::
    :header-rows: 1
@@ -230,6 +231,14 @@ named where the step that builds it will run it.
      - 16 separate column copies: the coupling between neighbouring bit lines is simulated nowhere.
      - The whole core drawn and extracted as one leaf.
      - Open (Step 3): core_read and read_path on the extracted core.
+   * - D16
+     - read_path's split at SAE was not converged at its 20 ps grid: 94.5 mV at ff, 1.08 V,
+       -40 C, code 4, against 83.2 mV at 2.5 ps, and 91.2 against 87.8 mV at fs, so the trim
+       kept code 4 at ff and fs on splits that the transistors do not give.
+     - Every figure read off a fast edge within 1 mV and 1 ps of the same deck at half its
+       step, at the thinnest ends; the cheapest such deck in CI; the codes decided again with
+       both wirings.
+     - Built: see D16 under Tests and results.
    * - B1
      - A reset in a write pulses word line 0 onto the written bit lines.
      - Buffered RST_N closes WLEN and WDEN in one gate before AQ moves.
