@@ -61,7 +61,9 @@ def split(runs):
         rows = list(csv.DictReader(open(path)))
         if not rows:
             raise SystemExit(f"plot_datasheet: {path} holds no steps")
-        low_hot = [row for row in rows if row["wiring"] == "scaled" and row["status"] != "error"
+        # the wiring that the search ran first is the corner's thinner one
+        thinner = rows[0]["wiring"]
+        low_hot = [row for row in rows if row["wiring"] == thinner and row["status"] != "error"
                    and float(row["vdd"]) == 1.08 and float(row["temp"]) == 125]
         if len(low_hot) < 2:
             raise SystemExit(f"plot_datasheet: {path} has fewer than two codes at 1.08 V, 125 C")
@@ -75,8 +77,8 @@ def split(runs):
     right.set_xlabel("TRIM")
     right.set_ylabel("read access (ns)")
     left.legend(fontsize=7)
-    fig.suptitle("make trim's steps at 1.08 V, 125 C: read_path, extracted column, wiring "
-                 "scaled to the corner", fontsize=9)
+    fig.suptitle("make trim's steps at 1.08 V, 125 C: read_path, extracted column, the "
+                 "corner's thinner wiring", fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/split_vs_trim.png")
 
