@@ -142,21 +142,10 @@ if {$chosen < 0} {
 dict set summary split_nominal_mv [trim::smallest_split $steps nominal $chosen]
 dict set summary split_scaled_mv [trim::smallest_split $steps [lindex {nominal scaled} [expr {"scaled" in $wirings}]] $chosen]
 
-# The next faster code at the chosen code's thinnest end, where it must fail
+# Thinnest end of the chosen code, where March C- confirms it
 lassign [trim::thinnest_end $steps $wirings $chosen] thin_vdd thin_temp thin_wiring thin_split
 dict set summary thinnest "$thin_vdd V, $thin_temp C, $thin_wiring wiring"
 report "code $chosen is thinnest at $thin_vdd V, $thin_temp C, $thin_wiring wiring: $thin_split mV"
-if {$chosen < 7} {
-    set faster [expr {$chosen + 1}]
-    if {[trim::status_at $steps $thin_wiring $faster [list $thin_vdd $thin_temp]] eq "missing"} {
-        run_end $thin_wiring $faster $thin_vdd $thin_temp
-    }
-    set status [trim::status_at $steps $thin_wiring $faster [list $thin_vdd $thin_temp]]
-    dict set summary faster_status $status
-    if {$status eq "pass"} {
-        report "code $faster passes at the thinnest end of code $chosen, yet fails elsewhere"
-    }
-}
 
 # March C- at the thinnest end
 report "March C- at code $chosen, $thin_vdd V, $thin_temp C, $thin_wiring wiring"

@@ -63,11 +63,11 @@ review M5). It then steps TRIM from 7 down on the read_path deck, at 1.08 and 1.
 125 C, and keeps the first code whose split_mv is 90 mV or more at all four ends with both the\
 scaled wiring and the nominal one that signoff simulates. At a factor of 1.0 the two are one\
 netlist, so each end runs once. A code is left at its first failing run: the low supply runs\
-first, each end in the thinner wiring first. The next faster code then runs at the chosen code's\
-thinnest end, where it must fail, and March C- on the whole macro (benches/march.sp) confirms the\
-code at that end, in the wiring that is thinnest there." ""
+first, each end in the thinner wiring first, so the failing run of the next faster code is its\
+lowest. March C- on the whole macro (benches/march.sp) confirms the chosen code at its thinnest\
+end, in the wiring that is thinnest there." ""
 lappend lines "## Codes" ""
-lappend lines "| corner | cap | factor | code | smallest split, scaled | smallest split, nominal | thinnest end | next faster code there | March C- at the thinnest end | run time |"
+lappend lines "| corner | cap | factor | code | smallest split, scaled | smallest split, nominal | thinnest end | next faster code, lowest run | March C- at the thinnest end | run time |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set result [dict get $results $corner]
@@ -76,12 +76,17 @@ foreach corner $corners {
         continue
     }
     set summary [dict get $result summary]
-    foreach name {cap factor code split_scaled_mv split_nominal_mv thinnest faster_status march_bits_correct march_bits_read seconds} {
+    foreach name {cap factor code split_scaled_mv split_nominal_mv thinnest march_bits_correct march_bits_read seconds} {
         set $name [expr {[dict exists $summary $name] ? [dict get $summary $name] : ""}]
     }
     set march [expr {$march_bits_correct eq "" ? "not run" : "$march_bits_correct of $march_bits_read"}]
     set minutes [format %.1f [expr {$seconds / 60.0}]]
-    set faster [expr {$faster_status eq "" ? "none" : "[expr {$code + 1}]: $faster_status"}]
+    set faster none
+    if {$code >= 0 && $code < 7} {
+        set lowest [trim::lowest_run [dict get $result steps] [expr {$code + 1}]]
+        set faster "[dict get $lowest code]: [dict get $lowest split_mv] mV at [dict get $lowest vdd] V,\
+[dict get $lowest temp] C, [dict get $lowest wiring] wiring, [dict get $lowest status]"
+    }
     lappend lines "| $corner | $cap | $factor | $code | [show $split_scaled_mv { mV}] | [show $split_nominal_mv { mV}] | [show $thinnest] | $faster | $march | $minutes min |"
 }
 lappend lines ""

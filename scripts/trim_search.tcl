@@ -230,6 +230,17 @@ proc trim::thinnest_end {steps wirings code} {
     return $thinnest
 }
 
+# Run of a code with the smallest split, in any wiring, failed runs left out: a step dict
+proc trim::lowest_run {steps code} {
+    set lowest {}
+    foreach step $steps {
+        if {[dict get $step code] != $code || [dict get $step status] eq "error"} continue
+        if {$lowest eq "" || [dict get $step split_mv] < [dict get $lowest split_mv]} { set lowest $step }
+    }
+    if {$lowest eq ""} { error "code $code has no finished run" }
+    return $lowest
+}
+
 # Smallest split of a code over the four ends
 proc trim::smallest_split {steps wiring code} {
     variable ends

@@ -151,6 +151,11 @@ check trim_code_needs_both_wirings {
     expect_equal [trim::first_code $steps {scaled nominal}] 3 "code, wirings in the other order"
     expect_equal [trim::thinnest_end $steps {nominal scaled} 3] {1.08 -40 nominal 181.9} "thinnest end"
     expect_error {trim::thinnest_end $steps {nominal scaled} 4} "code 4 does not pass"
+    set lowest [trim::lowest_run $steps 4]
+    expect_equal [dict get $lowest split_mv] 83.7 "lowest run of code 4"
+    expect_equal [dict get $lowest wiring] nominal "its wiring"
+    expect_equal [dict get [trim::lowest_run $steps 3] split_mv] 181.9 "lowest run of code 3"
+    expect_error {trim::lowest_run [steps_of code4] 6} "code 6 has no finished run"
 }
 check trim_wirings_thinner_first {
     expect_equal [trim::wirings 1.0] nominal "typ"
@@ -249,6 +254,7 @@ check trim_record_writes_codes {
     foreach index {0 1 2 3 4} { expect_equal [trim_code_for $tree/trim/codes.sp $index] 4 "code $index" }
     set record [trim::read_text $tree/records/trim.md]
     expect_equal [regexp -all -line {^\| 1.08 V \| 125 C \| 104.7 \| 108.8 \|$} $record] 5 "side by side rows"
+    expect_equal [regexp -all {\| 5: 38.2 mV at 1.08 V, 125 C, scaled wiring, short \|} $record] 5 "faster code's lowest run"
 }
 check trim_record_refuses_bad_runs {
     foreach summary {code5 march_short} {
