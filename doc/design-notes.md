@@ -348,7 +348,7 @@ the nominal wiring that signoff simulates gave 83.6 mV on the converged deck. A 
 only when both wirings reach 90 mV at all four ends, the thinner wiring first; at a wiring
 factor of 1.0 the two are one netlist and each end runs once. March C- ran at the corner's own
 supply and temperature, never where the code is thinnest; it now runs at the chosen code's
-thinnest end, in the wiring that is thinnest there, and the next faster code runs there too.
+thinnest end, in the wiring that is thinnest there.
 
 ## Recipes
 
