@@ -139,8 +139,10 @@ proc trim_code {codes index} {
     return $code
 }
 
-proc main {} {
+proc main {{mode full}} {
     global root env
+    if {$mode ni {full model}} { error "unknown mode '$mode' (full or model)" }
+    set model_only [expr {$mode eq "model"}]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_PROCESS_INDEX PDK_ROOT} {
         if {![info exists env($name)]} { error "$name is not set" }
     }
@@ -209,9 +211,11 @@ proc main {} {
     set t_out [mean [expr {$total(low) - $decide(low)}] [expr {$total(high) - $decide(high)}]]
     set v_offset [expr {abs([dict get $sense sense_offset])}]
 
-    # transistors: read_path with the extracted column
-    compose_deck $root/benches/read_path.sp $folder/read_path.sp $includes {}
-    set transistors [run_spice $folder/read_path.sp $folder/read_path.log {t_access_ns split_mv}]
+    # transistors: read_path with the extracted column, unless the model alone is asked for
+    if {!$model_only} {
+        compose_deck $root/benches/read_path.sp $folder/read_path.sp $includes {}
+        set transistors [run_spice $folder/read_path.sp $folder/read_path.log {t_access_ns split_mv}]
+    }
 
     # model: the same sequence in Icarus
     set parameters [dict create t_clk_acc $t_clk_acc t_wlen $t_wlen t_decode $t_decode \
@@ -238,13 +242,14 @@ proc main {} {
         puts "$name = [format %.6g [dict get $parameters $name]]"
     }
     set t_model [dict get $model model_t_access_ns]
-    set t_transistors [dict get $transistors t_access_ns]
     set split_model [dict get $model model_split_mv]
-    set split_transistors [dict get $transistors split_mv]
     set failures [dict get $model read_failures]
     puts "trim_code = $code"
     puts "model_read_failures = $failures"
     puts "model_split_mv = [format %.2f $split_model]"
+    if {$model_only} return
+    set t_transistors [dict get $transistors t_access_ns]
+    set split_transistors [dict get $transistors split_mv]
     puts "column_split_mv = [format %.2f $split_transistors]"
     puts "column_t_access_ns = [format %.4f $t_transistors]"
 
@@ -267,7 +272,7 @@ proc main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch main message]} {
+    if {[catch {main {*}$argv} message]} {
         puts "model_vs_column: error: $message"
         exit 1
     }
