@@ -75,6 +75,11 @@ W15 = FFFF, read W15, read W0, read W15) and compares the last two reads.
 | benches/model_sense.sp | sense_amp, fed by delay_line | the column's bit-line devices and wiring, 15 more sense amplifiers on SAE, Q load |
 | benches/read_path.sp | whole macro | as in the row read_access |
 
+The bench model_split (`tclsh benches/model_vs_column.tcl model`) runs the same block decks and
+the model without read_path. It holds the row model_split_at_code, the model's own split at the
+recorded code, so the planted fault on the WLEN driver reruns about 4 min of block decks and not
+read_path as well.
+
 The periphery and column decks run with read_path's solver settings (gear, reltol 1e-3, KLU).
 Every deck bounds its step over the edges that it times with a sine across a capacitor, which
 sets no breakpoints, and each figure is within 1 ps and 1 mV of the same deck at a converged
