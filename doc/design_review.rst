@@ -326,8 +326,8 @@ trim code 4, in build/verify of the lead's checkout).
        the 90 mV crossing at tt lies between codes 4 and 5; code 0 reads at tt, ss, ff, sf and
        fs. Code 4 was chosen at every corner: 93.7 to 165.6 mV over the 20 ends. These runs
        were made before read_path bounded its step over the timed reads, and their splits
-       read high (63 mV at ss, code 4); make trim, with the bound, chose codes 3 and 4
-       (records/trim.md, under M5).
+       read high (63 mV at ss, code 4); make trim, on the converged deck, chose code 3 at every
+       corner (records/trim.md, under M5 and D16).
      - records/trim_sweep.md, with its commands
    * - R8, M2
      - Bench times, one core a run; macro_checker and read_path at ss timed once on one core
@@ -359,6 +359,23 @@ trim code 4, in build/verify of the lead's checkout).
        (pending, ci_core_minutes); macro_checker and read_path hold 185 of them.
      - records/ci_cost.md, with its commands (``tclsh scripts/profile_run.tcl``, ``tclsh
        scripts/run_variant.tcl``); CI run of 2026-12-25 on a clean clone (README, Run times)
+   * - D16
+     - read_path at its thinnest ends (ff and fs, 1.08 V, -40 C, codes 4 and 3; ss, 1.08 V,
+       125 C, code 3) at a grid of 20, 10, 5 and 2.5 ps, and each cheaper deck against the
+       converged figures; the model's block decks at their step, half and a quarter;
+       macro_checker's last read at 10 and 5 ps; make trim again on the deck taken, each code
+       with both wirings.
+     - The 20 ps grid read the split 11.2 mV high at ff and 3.4 mV at fs (94.5 and 91.2 against
+       83.2 and 87.8 mV at 2.5 ps); a 5 ps grid is converged. read_path now bounds its step with
+       three sines across capacitors, within 0.7 mV and 0.63 ps of the 2.5 ps grid at every
+       case and within 0.46 mV and 0.41 ps of its own half step, for 1.3 to 1.9 times the old
+       grid's points. The block decks' 10 ps step was 2.2 ps and 4.4 mV off; their sine windows
+       are within 1 ps and 1 mV, in 263 against 394 s. macro_checker's interval is 39.6 ps long
+       at ss against a converged 157.7 ps, and no deck holds 5 ps at about its cost (pending,
+       checker_sae_timing). make trim chose code 3 at every corner; code 4 fails at ff (83.6 mV)
+       and fs (88.0 mV). CI_RESULT
+     - records/read_convergence.md, records/model_convergence.md,
+       records/checker_convergence.md, records/trim.md, with their commands; CI_RUN
    * - R9
      - snm with the state seeds swapped; a copy with one seed for both states.
      - Swapped order: 252.6 mV, as the nominal run; one seed: the run fails with "state 0 not
@@ -397,12 +414,15 @@ trim code 4, in build/verify of the lead's checkout).
      - ``signoff run signoff/column.toml``
    * - M5
      - The trim record with each corner's split at the chosen code, nominal and scaled wiring.
-     - ss (wiring 1.1) at code 3: 168.4 mV scaled against 182.5 nominal at its thinnest end
-       (1.08 V, 125 C), 8% lower, twice the review's estimate of 4%. ff (wiring 0.9) at code 4:
-       107.6 mV scaled against 94.3 nominal. tt, sf and fs carry the nominal wiring. Codes: tt 3,
-       ss 3, ff 4, sf 3, fs 4; the smallest split of all is 91.2 mV at fs, 1.08 V, -40 C.
-       A first run, before read_path bounded its step, chose code 4 everywhere on splits that
-       read high (records/trim_first_run.md).
+     - On the converged read deck (D16), ss (wiring 1.1) at code 3: 165.7 mV scaled against
+       180.3 nominal at its thinnest end (1.08 V, 125 C), 8% lower, twice the review's estimate
+       of 4%. ff (wiring 0.9) at code 3: 211.1 mV scaled against 193.9 nominal; at code 4 the
+       scaled wiring passed where the nominal failed (83.6 mV at 1.08 V, -40 C), so a code now
+       passes only with both. tt, sf and fs have a factor of 1.0. Codes: 3 at every corner;
+       the smallest split of all is 171.5 mV at sf, 1.08 V, 125 C. The run of before, on the
+       unconverged 20 ps grid, chose code 4 at ff and fs (91.2 mV at fs); a first run, before
+       read_path bounded its step, chose code 4 everywhere on splits that read high
+       (records/trim_first_run.md).
      - ``make trim``; records/trim.md
    * - M6
      - supply_current at tt with each block on its own supply, before and after the repairs.

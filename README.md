@@ -68,17 +68,21 @@ Records of runs too long for CI, each with its command, are in records/:
 | records/march_tt.txt ... march_fs.txt | March C- (`make march CORNER=c`), whole macro, schematic column with estimated loads, five corners in parallel, one core each | 1280 of 1280 reads correct at tt, ss, ff, sf and fs |
 | records/march_tt_extracted.txt | March C- at tt after the whole macro moved to the extracted column | 1280 of 1280 |
 | records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff, before read_path bounded its step over the timed reads | one code moves the split by about 100 mV; these splits read high (63 mV at ss, code 4) and are not used |
-| records/trim.md | `make trim`: the trim search on the read_path deck with the column's wiring scaled to each corner (design review M5), nominal wiring beside it, and March C- at the chosen code, five corners in parallel, one core each | codes tt 3, ss 3, ff 4, sf 3, fs 4; smallest split 91.2 mV (fs, 1.08 V, -40 C); ss 168.4 mV scaled against 182.5 nominal; 1280 of 1280 at every corner |
+| records/trim.md | `make trim`: the trim search on the read_path deck, a code kept only with both the nominal wiring and the column's wiring scaled to the corner (design review M5, D16), and March C- at each code's thinnest end, five corners in parallel, one core each | code 3 at every corner; smallest split 171.5 mV nominal (sf, 1.08 V, 125 C), 165.7 mV scaled (ss); code 4 fails at every corner (83.6 mV at ff, 88.0 at fs); 1280 of 1280 at every code's thinnest end |
+| records/read_convergence.md | read_path at its thinnest ends (ff and fs, 1.08 V, -40 C, codes 4 and 3; ss, 1.08 V, 125 C) at a grid of 20, 10, 5 and 2.5 ps, and the cheaper decks against the converged figures (design review D16) | the 20 ps grid read the split 11 mV high at ff; the deck taken is within 0.7 mV and 0.63 ps of the 2.5 ps grid and of its own half step |
+| records/model_convergence.md | the model's three block decks at their step, half and a quarter, and bounded decks against them, at tt | the 10 ps step was 2.2 ps and 4.4 mV off; the decks taken are within 1 ps and 1 mV, and 30% faster |
+| records/checker_convergence.md | macro_checker's interval from the word line's rise to SAE's in its last read, on a converged step and with candidate step bounds, at ss and fs | 39.6 and 8.7 ps long at tran's bound; no candidate holds 5 ps at about the deck's cost (pending) |
 | records/trim_first_run.md | the first `make trim`, before read_path bounded its step | code 4 everywhere on splits that read high; not used |
-| records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C, code 3 | every seed that ran reads correctly; smallest split 107.9 mV (seed 9, -40 C), 49.0 mV above the sense amplifier's 6-sigma offset; seed 4 at -40 C fails at the operating point (pending) |
+| records/macro_mismatch.md | read_path with mismatch, 10 seeds, ss, 1.08 V, -40 and 125 C, code 3, converged step | every seed that ran reads correctly; smallest split 104.8 mV (seed 9, -40 C), 45.9 mV above the sense amplifier's 6-sigma offset; seed 4 at -40 C fails at the operating point (pending) |
 | records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C; its read_path splits were taken before read_path bounded its step and read high |
 | records/supply_breakdown.md | supply_current with each block on its own supply (design review M6) | 275.3 uA in all; ctrl and delay line 38.8 uA against the review's 30 (pending) |
 | records/hold_leak_blocks.md | hold_leak with each block on its own supply (design review R6) | where the standby current flows |
 
 Other measured figures: at codes 6 and 7 sense enable rises before the word line has moved the
-bit lines, and code 5 leaves 1 to 22 mV at 1.08 V, 125 C (records/trim.md); code 0, the slowest,
-reads at every corner (records/trim_sweep.md, before the time grid); the unaddressed word lines rise by 21 mV at most on the extracted
-column; the sense amplifier resolves in 0.68 ns at ss with 90 mV.
+bit lines, and code 5 leaves 1 to 17 mV at 1.08 V, 125 C (records/trim.md); code 0, the slowest,
+reads at every corner (records/trim_sweep.md, on the deck of before the time grid); the
+unaddressed word lines rise by 21 mV at most on the extracted column; the sense amplifier
+resolves in 0.68 ns at ss with 90 mV.
 
 ## Column layout
 

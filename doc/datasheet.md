@@ -53,14 +53,16 @@ short.
 ![one cycle at ss](cycle_ss.png)
 
 The diagram above is read_path's sequence at ss, 1.08 V, -40 C with the extracted column and
-code 3, run again with a 10 ps step from the CI run of 2026-12-25: a write of word 15, then reads of word 15, word 0 and word 15 (`make datasheet-plots`).
+code 3, run again with its waveforms written and the step bounded at 10 ps outside the timed
+reads (`make datasheet-plots`, run of 2026-12-25): a write of word 15, then reads of word 15,
+word 0 and word 15.
 The word line of a read falls as soon as SAE has fired, and the one of a write stays high for
 the whole high phase.
 
 ![a read at ss](read_ss.png)
 
 The read of word 0 right after word 15 changes every output. At code 3 the word line rises
-1.41 ns after the clock, SAE 1.56 ns after it, when the bit lines of column 0 are 186 mV apart,
+1.41 ns after the clock, SAE 1.56 ns after it, when the bit lines of column 0 are 185 mV apart,
 and Q0 falls 2.23 ns after the clock (the last of the 16 outputs at 2.31 ns).
 
 ## Operating conditions
@@ -108,11 +110,10 @@ estimated from the drawn cell; "model" is the real-number model.
 | hold margin on a 0.8 V hold supply, worst of 40 (stretch) | above 0 mV | 329.7 mV | tt | schematic, retention |
 | writes at 1.0 V, slow, cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | extracted, macro_checker |
 
-The split row has 1.2 mV of margin at fs, 1.08 V, -40 C with code 4. A read_path run there is
-repeatable to the printed digit, and the step that read_path takes over the timed reads holds the
-split within about 2 mV of a run at a 5 ps step (design notes, Benches and simulation). The
-sense amplifier's 6-sigma offset is 58.9 mV; with 10 mismatch seeds at ss the smallest split is
-107.9 mV (records/macro_mismatch.md).
+With code 3 at every corner the smallest split is 171.5 mV, at sf, 1.08 V, 125 C. read_path's
+step over the timed reads holds the split within 1 mV and the times within 1 ps of a converged
+step (records/read_convergence.md). The sense amplifier's 6-sigma offset is 58.9 mV; with 10
+mismatch seeds at ss the smallest split is 104.8 mV (records/macro_mismatch.md).
 
 ## Sense-timing trim
 
@@ -122,20 +123,23 @@ earlier and takes about 100 mV off the bit-line split at SAE. A part is trimmed 
 to the code recorded for its process corner, the first code from 7 down whose split is 90 mV or
 more at both supply ends and both temperature ends.
 
-| corner | code | smallest split at the code (wiring scaled) | at | March C- |
-|---|---|---|---|---|
-| tt | 3 | 195.3 mV | 1.08 V, 125 C | 1280 of 1280 |
-| ss | 3 | 168.4 mV (182.5 with nominal wiring) | 1.08 V, 125 C | 1280 of 1280 |
-| ff | 4 | 107.6 mV (94.3 with nominal wiring, at 1.08 V, -40 C) | 1.08 V, -40 C | 1280 of 1280 |
-| sf | 3 | 175.4 mV | 1.08 V, 125 C | 1280 of 1280 |
-| fs | 4 | 91.2 mV | 1.08 V, -40 C | 1280 of 1280 |
+| corner | code | smallest split at the code, nominal wiring | smallest split, wiring scaled to the corner | code 4, lowest run | March C- at the code's thinnest end |
+|---|---|---|---|---|---|
+| tt | 3 | 191.7 mV at 1.08 V, 125 C | the same (factor 1.0) | 85.8 mV | 1280 of 1280 |
+| ss | 3 | 180.3 mV at 1.08 V, 125 C | 165.7 mV (x1.1) | 64.1 mV (x1.1) | 1280 of 1280 |
+| ff | 3 | 193.9 mV at 1.08 V, 125 C | 211.1 mV (x0.9) | 83.6 mV (1.08 V, -40 C) | 1280 of 1280 |
+| sf | 3 | 171.5 mV at 1.08 V, 125 C | the same (factor 1.0) | 74.5 mV | 1280 of 1280 |
+| fs | 3 | 216.0 mV at 1.08 V, 125 C | the same (factor 1.0) | 88.0 mV (1.08 V, -40 C) | 1280 of 1280 |
 
-`make trim` (scripts/trim.tcl) finds the codes on the read_path deck with the extracted column,
-whose wire capacitors it scales by 1.1 at the slow-wiring corner (ss) and 0.9 at the fast one
-(ff), and confirms each code with March C- on the whole macro at the corner's own supply and
-temperature. It writes trim/codes.csv, the generated trim/codes.sp that every bench reads, and
-records/trim.md with every step, failures too, and the splits with nominal and scaled wiring
-side by side (`make trim` of 2026-12-25, 71 to 75 min a corner on one core each).
+`make trim` (scripts/trim.tcl) finds the codes on the read_path deck with the extracted column.
+It keeps a code only if it passes both with the nominal wiring that every bench simulates and
+with the wire capacitors scaled by 1.1 at the slow-wiring corner (ss) and 0.9 at the fast one
+(ff), and confirms each code with March C- on the whole macro at the code's thinnest supply and
+temperature end. It writes trim/codes.csv, the generated trim/codes.sp that every bench reads,
+and records/trim.md with every step, failures too (`make trim` of 2026-12-25, 77 to 108 min a
+corner on one core each). The read_path deck's step is within 1 mV and 1 ps of a converged one
+(records/read_convergence.md). Code 4, chosen at ff and fs before on a step that read the split
+3 to 11 mV high, fails at both.
 
 ![split against TRIM](split_vs_trim.png)
 
