@@ -373,9 +373,13 @@ trim code 4, in build/verify of the lead's checkout).
        are within 1 ps and 1 mV, in 263 against 394 s. macro_checker's interval is 39.6 ps long
        at ss against a converged 157.7 ps, and no deck holds 5 ps at about its cost (pending,
        checker_sae_timing). make trim chose code 3 at every corner; code 4 fails at ff (83.6 mV)
-       and fs (88.0 mV). CI_RESULT
+       and fs (88.0 mV). CI run of commit 3df4e1d on a clean clone: both
+       configurations SIGNOFF PASS, bitline_split 171.5 mV (sf, 1.08 V, 125 C, code 3),
+       read_access 2.326 ns, model_split 14.4%, model_split_at_code 190.8 mV; 38.0 min on 8
+       cores with the rows longest run first, 241.8 core-minutes (pending, ci_core_minutes).
      - records/read_convergence.md, records/model_convergence.md,
-       records/checker_convergence.md, records/trim.md, with their commands; CI_RUN
+       records/checker_convergence.md, records/trim.md, with their commands; CI run of commit
+       3df4e1d, 2026-12-25 (README, Results and Run times)
    * - R9
      - snm with the state seeds swapped; a copy with one seed for both states.
      - Swapped order: 252.6 mV, as the nominal run; one seed: the run fails with "state 0 not

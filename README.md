@@ -30,7 +30,7 @@ high phase is the access and its low phase restores the bit lines.
 
 ## Results
 
-Runs are those of `signoff run signoff/clinch.toml` in the CI run of commit 656de9a (2026-12-25) on a clean
+Runs are those of `signoff run signoff/clinch.toml` in the CI run of commit 3df4e1d (2026-12-25) on a clean
 clone (.ci/run, the run of the Run times section), unless another command is named.
 macro_checker and read_path simulate the drawn column's extraction (the configuration's column
 cell); the decoder, ctrl, delay line and sequencer are schematics, and the benches whose rows the
@@ -43,16 +43,16 @@ what was simulated.
 |---|---|---|---|---|---|
 | function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | whole macro, extracted column, `macro_checker` | met |
 | checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | whole macro, extracted column, `macro_checker` | met |
-| read_access, clock to last Q, recorded code (3 at ss) | 5.0 ns max | 2.327 ns | ss, 1.08 V, 125 C (2.309 at -40 C) | extracted column, `read_path` | met |
+| read_access, clock to last Q, recorded code (3 at ss) | 5.0 ns max | 2.326 ns | ss, 1.08 V, 125 C (2.309 at -40 C) | extracted column, `read_path` | met |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
-| bitline_split at SAE, recorded codes (tt 3, ss 3, ff 4, sf 3, fs 4) | 90 mV min | 91.2 mV | fs, 1.08 V, -40 C (worst of 20) | extracted column, `read_path` | met |
+| bitline_split at SAE, recorded codes (3 at every corner) | 90 mV min | 171.5 mV | sf, 1.08 V, 125 C (worst of 20) | extracted column, `read_path` | met |
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
 | hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
 | supply_current, alternating R/W | 300 uA max | 273.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
-| model_agreement | 15% max | 1.51% (1.456 against 1.434 ns) | tt | model and extracted column, `model_vs_column` | met |
-| model_split (project's own) | 25% max | 11.7% (198.8 against 225.1 mV) | tt | the same run | met |
-| model_split_at_code (project's own) | 90 mV min | 198.8 mV | tt | the same run | met |
+| model_agreement | 15% max | 1.42% (1.454 against 1.434 ns) | tt | model and extracted column, `model_vs_column` | met |
+| model_split (project's own) | 25% max | 14.4% (190.8 against 222.9 mV) | tt | the same run | met |
+| model_split_at_code (project's own) | 90 mV min | 190.8 mV | tt | model, `tclsh benches/model_vs_column.tcl model` (bench model_split) | met |
 | logic_bench: failed checks of the sequencer bench around the model | 0 | 0 (810 reads checked) | none | model and sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_reset: sequencer output bits unknown after reset | 0 | 0 of 23 | none | sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_setup_slack, with ACC rising after AQ, DQ, RD and WR | 0 ns min | 0.024 ns (order at fast; 0.950 ns worst check at slow) | slow and fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
@@ -172,69 +172,76 @@ project needs and does not contain. CI runs `signoff run` whole on each configur
 signoff/: signoff/clinch.toml for the macro and signoff/column.toml for the drawn column. Only
 a last line of SIGNOFF PASS is signed off.
 
-In the CI run of commit 656de9a (2026-12-25) on a clean clone, both last lines are SIGNOFF PASS. The column
+In the CI run of commit 3df4e1d (2026-12-25) on a clean clone, both last lines are SIGNOFF PASS. The column
 passes DRC, LVS, extraction, the row column_function at tt, ss and ff and its planted layout
 fault. The macro passes the lock, rebuilt, spec (all 17 rows, with the project's own rows
 model_split and model_split_at_code) and faults checks; its three planted faults (a Schmitt stack
 at half width, RD registered on the falling edge, the WLEN driver drawn narrow) each fail their
-row.
+row (the WLEN fault fails model_split_at_code, which the short bench model_split holds, with
+0 mV).
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Run times
 
 Each bench run uses one core (ngspice with one thread). Times are those of the CI run of commit
-656de9a (2026-12-25) on a clean clone, on a machine with 8 cores (`nproc` 8), one run's folder
+3df4e1d (2026-12-25) on a clean clone, on a machine with 8 cores (`nproc` 8), one run's folder
 from its first to its last write (`tclsh scripts/run_times.tcl build/signoff/clinch/spec
-build/signoff/clinch/faults build/signoff/column`). The machine's yardstick: read_path at ss,
-1.08 V, 125 C took 227 s in this run (209 to 217 s for ss in the CI run of before the cost-of-proof
-work, 174 s in a CI run of the same deck stopped earlier that day). The whole `.ci/run`
-(install, build, 61 tests, both `signoff run`s, the pending list) took 51.1 min and 222.2 min of
-user CPU. Its bench runs add up to 211.1 core-minutes, the three faults to 10.9 (the WLEN fault
-reruns model_vs_column), the column's configuration to 0.8: 222.8 core-minutes by the folders.
+build/signoff/clinch/faults build/signoff/column`). The machine's yardstick: macro_checker at
+ss, 1.08 V, -40 C, whose deck did not change, took 1000 s in this run against 17.7 min (1062 s)
+in the CI run of commit 656de9a; read_path at ss, 1.08 V, 125 C, on its converged deck, took
+408 s (227 s on the 20 ps grid of 656de9a). The whole `.ci/run` (install, build, 64 tests,
+both `signoff run`s, the pending list) took 38.0 min by the clock (2279 s). Its bench runs add
+up to 237.0 core-minutes, the three faults to 4.1 (the WLEN fault reruns the bench
+model_split), the column's configuration to 0.7: 241.8 core-minutes by the folders.
 
-This is past the 100 core-minutes that the cost-of-proof work aims at, and past the 200 that
-the earlier bound allowed, on this machine: on 2 cores it would take about 111 min, within CI's
-120 with little to spare. Two benches hold 185 of the 223 core-minutes: macro_checker, six runs
-of 17.7 to 18.7 min (108.9), and read_path, twenty runs of 204 to 242 s (76.1). Each of their time
-points costs 80 to 100 ms, nearly all of it the evaluation of about 3,700 PSP transistors, and
-neither takes a longer step without moving its figures past the tolerances of records/ci_cost.md:
-macro_checker already steps at tran's 100 ps bound (a finer step over its reads, which its SAE
-timing needs, costs a fifth more; pending, checker_sae_timing), and read_path's grid, which its
-split needs, was cut to the span that its figures read. The cuts that were taken (records/
-ci_cost.md): read_path's grid ends past the last Q (12% fewer time points), hold_leak starts
-from the held state (4.9 to 1.6 min), supply_current steps at 250 ps (18% fewer time points,
-no gain seen in CI's wall time), and saved vectors only those that figures read. Later work
-pays for each bench that it adds, from the whole figure reached here.
+The wall time came down from 51.1 min because signoff starts runs in the order of the rows,
+now listed longest run first, so the six macro_checker runs start at once and the faults no
+longer wait on a late one. The core-minutes went up from 222.8: read_path on its converged
+step (design review D16, records/read_convergence.md) takes 105.5 of them against 76.1, and
+the model's split now has a bench of its own (model_split, 3.5 min), which the WLEN fault
+reruns instead of model_vs_column (10.5 min). This is past the 100 core-minutes that the
+cost-of-proof work aims at (pending, ci_core_minutes); at 38.0 min on 8 cores, a machine 1.8
+times slower lands the run in about 68 min of CI's 120. Two benches hold 208 of the 242
+core-minutes: macro_checker, six runs of 16.6 to 17.9 min (102.5), and read_path, twenty
+runs of 244 to 427 s (105.5). Each of their time points costs 80 to 100 ms, nearly all of it
+the evaluation of about 3,700 PSP transistors. read_path's step is the one its figures need
+(records/read_convergence.md); macro_checker steps at tran's 100 ps bound, and a finer step
+over its reads, which its SAE timing needs, costs a fifth more or more (pending,
+checker_sae_timing; records/checker_convergence.md). The cuts that were taken earlier are in
+records/ci_cost.md. Later work pays for each bench that it adds, from the whole figure
+reached here.
 
 | bench | condition | time a run |
 |---|---|---|
-| macro_checker (extracted column) | tt, 1.2 V, 25 C | 18.3 min |
-| | ss, 1.08 V, -40 C | 17.7 min |
-| | ff, 1.32 V, -40 C | 18.7 min |
-| | sf, 1.08 V, -40 C | 18.0 min |
-| | fs, 1.32 V, 125 C | 18.2 min |
-| | ss, 1.0 V, -40 C (stretch row) | 17.9 min |
-| read_path (extracted column, time grid) | tt at 1.08 and 1.32 V, -40 and 125 C | 236 to 239 s |
-| | ss, the same four ends | 220 to 234 s |
-| | ff, the same four ends | 215 to 240 s |
-| | sf, the same four ends | 204 to 242 s |
-| | fs, the same four ends | 215 to 232 s |
-| hold_leak | ff, 1.32 V, 125 C | 1.6 min |
-| supply_current | tt, 1.2 V, 25 C | 7.6 min |
-| sa_offset | tt, 40 samples | 6 to 10 s each, 4.8 min in all |
-| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 10.8 min |
-| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each, 18 s in all |
-| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each, 13 s in all |
+| macro_checker (extracted column) | tt, 1.2 V, 25 C | 17.2 min |
+| | ss, 1.08 V, -40 C | 16.7 min |
+| | ff, 1.32 V, -40 C | 17.9 min |
+| | sf, 1.08 V, -40 C | 16.6 min |
+| | fs, 1.32 V, 125 C | 17.4 min |
+| | ss, 1.0 V, -40 C (stretch row) | 16.7 min |
+| read_path (extracted column, converged step) | tt at 1.08 and 1.32 V, -40 and 125 C | 274 to 355 s |
+| | ss, the same four ends | 307 to 427 s |
+| | ff, the same four ends | 244 to 311 s |
+| | sf, the same four ends | 264 to 369 s |
+| | fs, the same four ends | 268 to 360 s |
+| hold_leak | ff, 1.32 V, 125 C | 1.1 min |
+| supply_current | tt, 1.2 V, 25 C | 8.5 min |
+| sa_offset | tt, 40 samples | 6 to 7 s each, 4.4 min in all |
+| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 10.5 min |
+| model_split (three block decks and the model in Icarus) | tt | 3.5 min |
+| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each, 12 s in all |
+| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each, 10 s in all |
 | seq_bench (Icarus) | no corners | 1 s or less |
-| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 42 s |
-| faults: WLEN driver narrow (model_vs_column again) | tt | 10.8 min |
-| faults: Schmitt stack, RD on the falling edge | snm, seq_bench | 2 s each |
-| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 14 to 16 s each |
-| column configuration: DRC, LVS, extraction, layout fault | | 2 to 6 s each |
-| sum | | 222.8 core-minutes |
+| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 39 s |
+| faults: WLEN driver narrow (model_split again) | tt | 4.0 min |
+| faults: Schmitt stack, RD on the falling edge | snm, seq_bench | 1 to 2 s each |
+| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 13 s each |
+| column configuration: DRC, LVS, extraction, layout fault | | 1 to 6 s each |
+| sum | | 241.8 core-minutes |
 
-The six macro_checker runs set the wall time.
+The spec check took 32.0 min (1921 s) of the wall, about the bench runs' 237 core-minutes over 8
+cores, and the faults 4.0 min after it.
 Design review M2 timed macro_checker on the extracted column before it went in: 14.0 min at ss,
 1.08 V, -40 C on one core while other runs shared the machine, as fast as the schematic column
 (13.4 to 16.8 min in the first cut),
@@ -245,7 +252,7 @@ specification sets their rows on the schematic.
 Not in CI: `make march` at one corner takes 30.7 to 32.9 min on one core (records/march_*.txt,
 five corners in parallel), 37.9 min with the extracted column at tt while sharing the machine;
 `make crossings` took 11.3 min on 2 cores.
-`make trim` took 75 min on 5 cores (71.2 to 74.8 min a corner, of which March C- about 38 min),
+`make trim` took 108 min on 5 cores (76.6 to 107.8 min a corner, records/trim.md),
 and writes trim/codes.csv, trim/codes.sp and records/trim.md.
 
 ## Layout of the tree

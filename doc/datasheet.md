@@ -83,7 +83,7 @@ at 100 MHz with the pins driven through sg13g2_buf_2 from sources with 50 ps edg
 ## Electrical characteristics
 
 Each figure below is the worst over the conditions that its row names, from `signoff run
-signoff/clinch.toml` in the CI run of commit 656de9a (2026-12-25) on a clean clone of the project, unless another run
+signoff/clinch.toml` in the CI run of commit 3df4e1d (2026-12-25) on a clean clone of the project, unless another run
 is named. "Extracted" is the drawn column's capacitance extraction with the decoder, control,
 delay line and sequencer as schematics; "schematic" holds the schematic column with wire loads
 estimated from the drawn cell; "model" is the real-number model.
@@ -92,16 +92,16 @@ estimated from the drawn cell; "model" is the real-number model.
 |---|---|---|---|---|
 | checkerboard and inverse, 512 reads, at typical | 512 bits | 512 | tt, 1.2 V, 25 C | extracted, macro_checker |
 | checkerboard and inverse at every corner | 512 bits | 512 at each | tt, ss, ff, sf, fs | extracted, macro_checker |
-| read access, clock to the last Q, recorded code | 5.0 ns max | 2.327 ns (2.309 at -40 C) | ss, 1.08 V, 125 C | extracted, read_path |
+| read access, clock to the last Q, recorded code | 5.0 ns max | 2.326 ns (2.309 at -40 C) | ss, 1.08 V, 125 C | extracted, read_path |
 | read static noise margin, nominal | 140 mV min | 204.6 mV | fs, 1.08 V | schematic, snm |
 | read static noise margin, worst of 40 samples | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, snm |
-| bit-line split at SAE, recorded code | 90 mV min | 91.2 mV | fs, 1.08 V, -40 C | extracted, read_path |
+| bit-line split at SAE, recorded code | 90 mV min | 171.5 mV | sf, 1.08 V, 125 C | extracted, read_path |
 | sense amplifier offset sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, sa_offset |
 | hold leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic, hold_leak |
 | supply current, alternating read and write, 100 MHz | 300 uA max | 273.8 uA | tt, 1.2 V, 25 C | schematic, supply_current |
-| model access time against the extracted column | 15% max | 1.51% (1.456 against 1.434 ns) | tt | model and extracted, model_vs_column |
-| model split against the extracted column (the project's own row) | 25% max | 11.7% (198.8 against 225.1 mV) | tt | model and extracted, model_vs_column |
-| model split at the recorded code (the project's own row) | 90 mV min | 198.8 mV | tt | model, model_vs_column |
+| model access time against the extracted column | 15% max | 1.42% (1.454 against 1.434 ns) | tt | model and extracted, model_vs_column |
+| model split against the extracted column (the project's own row) | 25% max | 14.4% (190.8 against 222.9 mV) | tt | model and extracted, model_vs_column |
+| model split at the recorded code (the project's own row) | 90 mV min | 190.8 mV | tt | model, model_split |
 | sequencer bench failures | 0 | 0 | | sequencer RTL and model in Icarus, seq_bench |
 | sequencer outputs unknown after reset | 0 | 0 of 23 bits | | sequencer RTL in Icarus, seq_bench |
 | sequencer setup slack, ACC order included | 0 ns min | 0.024 ns | fast Liberty, 5% derate | routed sg13g2_stdcell, seq_flow |
@@ -194,8 +194,8 @@ model/clinch_array.sv is a real-number SystemVerilog model of the macro with its
 system simulation in Icarus Verilog. It times each read by one equation a quantity, and its
 parameters come from block simulations at a corner (doc/model.md). Q goes X when the modelled
 split falls below the sense amplifier's offset. At tt, with the parameters from the same run,
-its access time is 1.456 ns against 1.434 ns on the transistors with the extracted column, and
-its split 198.8 mV against 225.1 mV (CI run of 2026-12-25).
+its access time is 1.454 ns against 1.434 ns on the transistors with the extracted column, and
+its split 190.8 mV against 222.9 mV (CI run of commit 3df4e1d, 2026-12-25).
 
 ## Related documents
 

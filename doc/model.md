@@ -87,18 +87,19 @@ plain step (records/model_convergence.md, records/read_convergence.md). With tra
 bound of 100 ps, SAE came tens of ps late in every deck; at a plain 10 ps step the periphery
 deck was still 2.2 ps off and the model's split 8 mV high.
 
-In the CI run of 2026-12-25 (`signoff run signoff/clinch.toml`, tt, trim code 3):
+In the CI run of commit 3df4e1d, 2026-12-25 (`signoff run signoff/clinch.toml`, tt, trim code 3;
+model_split_mv from the bench model_split, the others from model_vs_column):
 
 | figure | value |
 |---|---|
-| model_t_access_ns | 1.4560 |
-| column_t_access_ns | 1.4343 |
-| access_error_pct | 1.51 (row model_agreement, at most 15) |
-| model_split_mv | 198.82 (row model_split_at_code, at least 90) |
-| column_split_mv | 225.07 |
-| split_error_pct | 11.66 (row model_split, at most 25) |
+| model_t_access_ns | 1.4540 |
+| column_t_access_ns | 1.4336 |
+| access_error_pct | 1.422 (row model_agreement, at most 15) |
+| model_split_mv | 190.77 (row model_split_at_code, at least 90) |
+| column_split_mv | 222.91 |
+| split_error_pct | 14.421 (row model_split, at most 25) |
 
 The old equation V = I_read / C_BL x (t_sae - t_wl), with the cell's DC read
 current (82.7 uA) and the extracted bit-line wiring (14.0 fF), gives 521.4 mV against 225.1 mV,
 an error of 132%, while its access time is still within 3.7% (tests/review/m3_old_split.patch,
-run of 2026-12-25 at code 3).
+run of 2026-12-25 at code 3, on the read deck and block decks of before design review D16).

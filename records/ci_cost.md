@@ -241,3 +241,12 @@ block decks' step could in fact be bounded more cheaply. Both are replaced by de
 and 1 ps of their converged steps (records/read_convergence.md, records/model_convergence.md).
 The windows of read_path's grid were also said to end 0.27 ns after the last Q of the slowest
 end; timed from the clock source, which the windows follow, they ended 26 ps after it.
+
+The converged decks' cost, CI run of commit 3df4e1d on a clean clone (`CI=true bash .ci/run`,
+empty HOME, 8 cores; `tclsh scripts/run_times.tcl build/signoff/clinch/spec
+build/signoff/clinch/faults build/signoff/column`): both configurations SIGNOFF PASS, 38.0 min
+by the clock, 241.8 core-minutes by the run folders. read_path's twenty runs took 244 to 427 s
+(105.5 core-minutes, against 76.1 on the 20 ps grid), macro_checker's six 16.6 to 17.9 min
+(102.5, deck unchanged; 108.9 in the run of 656de9a), the new bench model_split 3.5 min and the
+WLEN fault on it 4.0 min (10.8 on model_vs_column before). The wall time fell by 13 min because
+the rows are now listed longest run first and signoff starts runs in their order.
