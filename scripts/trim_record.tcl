@@ -60,7 +60,8 @@ lappend lines "```" $command "```" ""
 lappend lines "For each corner, scripts/trim.tcl scales every wire capacitor (Cw) of the extracted column\
 by the corner's wiring factor (1.1 where the corner's cap is wcs, 0.9 at bcs, 1.0 at typ, design\
 review M5). It then steps TRIM from 7 down on the read_path deck, whose step is within 1 mV and\
-1 ps of a converged one (records/read_convergence.md), at 1.08 and 1.32 V and -40 and 125 C, and keeps the first code whose split_mv is 90 mV or more at all four ends with both the\
+1 ps of a converged one (records/read_convergence.md), at 1.08 and 1.32 V and -40 and 125 C,\
+and keeps the first code whose split_mv is 90 mV or more at all four ends with both the\
 scaled wiring and the nominal one that signoff simulates. At a factor of 1.0 the two are one\
 netlist, so each end runs once. A code is left at its first failing run: the low supply runs\
 first, each end in the thinner wiring first, so the failing run of the next faster code is its\

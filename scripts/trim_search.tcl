@@ -208,53 +208,60 @@ proc trim::first_code {steps {wirings scaled}} {
     return -1
 }
 
-# End and wiring where a code's split is smallest: {vdd temp wiring split}
+# Finished runs of a code at the four ends, in the given wirings: a list of step dicts
+proc trim::finished_runs {steps code wirings} {
+    variable ends
+    set runs {}
+    foreach step $steps {
+        if {[dict get $step code] != $code || [dict get $step status] eq "error"} continue
+        if {[dict get $step wiring] ni $wirings} continue
+        foreach end $ends {
+            if {[same_end $step $end]} { lappend runs $step }
+        }
+    }
+    return $runs
+}
+
+# The run of a list with the smallest split, the first of equals
+proc trim::lowest {runs} {
+    set lowest [lindex $runs 0]
+    foreach run $runs {
+        if {[dict get $run split_mv] < [dict get $lowest split_mv]} { set lowest $run }
+    }
+    return $lowest
+}
+
+# End and wiring where a code's split is smallest, the code passing everywhere: {vdd temp wiring split}
 proc trim::thinnest_end {steps wirings code} {
     variable ends
-    set thinnest {}
     foreach wiring $wirings {
         foreach end $ends {
             if {[status_at $steps $wiring $code $end] ne "pass"} {
                 error "code $code does not pass $wiring at [join $end { V, }] C"
             }
-            foreach step $steps {
-                if {[dict get $step wiring] ne $wiring || [dict get $step code] != $code} continue
-                if {![same_end $step $end]} continue
-                set split [dict get $step split_mv]
-                if {$thinnest eq "" || $split < [lindex $thinnest 3]} {
-                    set thinnest [list {*}$end $wiring $split]
-                }
-            }
         }
     }
-    return $thinnest
-}
-
-# Run of a code with the smallest split, in any wiring, failed runs left out: a step dict
-proc trim::lowest_run {steps code} {
-    set lowest {}
-    foreach step $steps {
-        if {[dict get $step code] != $code || [dict get $step status] eq "error"} continue
-        if {$lowest eq "" || [dict get $step split_mv] < [dict get $lowest split_mv]} { set lowest $step }
+    set lowest [lowest [finished_runs $steps $code $wirings]]
+    foreach end $ends {
+        if {[same_end $lowest $end]} { return [list {*}$end [dict get $lowest wiring] [dict get $lowest split_mv]] }
     }
-    if {$lowest eq ""} { error "code $code has no finished run" }
-    return $lowest
 }
 
-# Smallest split of a code over the four ends
+# Run of a code with the smallest split, in either wiring, failed runs left out: a step dict
+proc trim::lowest_run {steps code} {
+    set runs [finished_runs $steps $code {scaled nominal}]
+    if {![llength $runs]} { error "code $code has no finished run" }
+    return [lowest $runs]
+}
+
+# Smallest split of a code over the four ends in one wiring
 proc trim::smallest_split {steps wiring code} {
     variable ends
-    set smallest {}
+    set runs [finished_runs $steps $code [list $wiring]]
     foreach end $ends {
         set found 0
-        foreach step $steps {
-            if {[dict get $step wiring] ne $wiring || [dict get $step code] != $code} continue
-            if {![same_end $step $end] || [dict get $step status] eq "error"} continue
-            set split [dict get $step split_mv]
-            if {$smallest eq "" || $split < $smallest} { set smallest $split }
-            set found 1
-        }
+        foreach run $runs { if {[same_end $run $end]} { set found 1 } }
         if {!$found} { error "code $code has no $wiring split at [join $end { V, }] C" }
     }
-    return $smallest
+    return [dict get [lowest $runs] split_mv]
 }

@@ -200,7 +200,9 @@ now listed longest run first, so the six macro_checker runs start at once and th
 longer wait on a late one. The core-minutes went up from 222.8: read_path on its converged
 step (design review D16, records/read_convergence.md) takes 105.5 of them against 76.1, and
 the model's split now has a bench of its own (model_split, 3.5 min), which the WLEN fault
-reruns instead of model_vs_column (10.5 min). This is past the 100 core-minutes that the
+reruns instead of model_vs_column (10.5 min). model_split runs the same three block decks as
+model_vs_column, so they run twice in the spec check: 3.5 core-minutes spent there to take 6.8
+off the faults, which start only after every row. This is past the 100 core-minutes that the
 cost-of-proof work aims at (pending, ci_core_minutes); at 38.0 min on 8 cores, a machine 1.8
 times slower lands the run in about 68 min of CI's 120. Two benches hold 208 of the 242
 core-minutes: macro_checker, six runs of 16.6 to 17.9 min (102.5), and read_path, twenty
