@@ -194,6 +194,9 @@ in the CI run of commit 656de9a; read_path at ss, 1.08 V, 125 C, on its converge
 both `signoff run`s, the pending list) took 38.0 min by the clock (2279 s). Its bench runs add
 up to 237.0 core-minutes, the three faults to 4.1 (the WLEN fault reruns the bench
 model_split), the column's configuration to 0.7: 241.8 core-minutes by the folders.
+A later clean-clone CI run of commit 266fad8 (the trim search's scans merged into one, no bench
+changed) gave the same figures in 35.3 min (2116 s) and 225.4 core-minutes; macro_checker's six
+runs took 15.2 to 16.5 min there, so the same work varies by about 7% from run to run.
 
 The wall time came down from 51.1 min because signoff starts runs in the order of the rows,
 now listed longest run first, so the six macro_checker runs start at once and the faults no
