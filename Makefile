@@ -164,13 +164,28 @@ seq-bench:
 seq-flow:
 	scripts/seq_flow.sh
 
-# Trim search at every process corner, then the codes, codes.sp and the record; the record
-# is written even when a corner fails, and the codes only when every corner has one
+# Trim search with the mismatch guard at every process corner, then sa_offset at each recorded
+# code's thinnest end, then the codes, codes.sp and the record. The record is written even
+# when a corner fails, and the codes only when every corner has one. TRIM_SEED_JOBS sets how
+# many seeds a corner runs at once. The record checks every sa_offset sample itself, so
+# signoff's verdict on the sa_offset row is not taken here.
 TRIM_CORNERS = tt,ss,ff,sf,fs
+TRIM_SEED_JOBS = 1
 TRIM_RUN = signoff sim scripts/trim.toml trim --corner $(TRIM_CORNERS) -j 5 --out $(BUILD)/trim_run
+TRIM_OFFSET = signoff sim signoff/clinch.toml sa_offset --samples 40 -j 8
 trim: all
-	$(TRIM_RUN); status=$$?; \
-	  tclsh scripts/trim_record.tcl $(BUILD)/trim_run "$(TRIM_RUN)" $(subst $(comma), ,$(TRIM_CORNERS)) || exit 1; \
+	TRIM_SEED_JOBS=$(TRIM_SEED_JOBS) $(TRIM_RUN); status=$$?; \
+	  for corner in $(subst $(comma), ,$(TRIM_CORNERS)); do \
+	    summary=$(BUILD)/trim_run/spec/trim/$$corner/summary.txt; \
+	    vdd=$$(sed -n 's/^thinnest_vdd: //p' $$summary 2>/dev/null); \
+	    temp=$$(sed -n 's/^thinnest_temp: //p' $$summary 2>/dev/null); \
+	    test -n "$$vdd" || { echo "trim: $$corner has no recorded code, so no sa_offset run"; continue; }; \
+	    echo "trim: sa_offset at $$corner, $$vdd V, $$temp C"; \
+	    $(TRIM_OFFSET) --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	      --out $(BUILD)/trim_run/offset/$$corner > $(BUILD)/trim_run/offset_$$corner.log 2>&1; \
+	    tail -3 $(BUILD)/trim_run/offset_$$corner.log; \
+	  done; \
+	  tclsh scripts/trim_record.tcl $(BUILD)/trim_run "$(TRIM_RUN)" "$(TRIM_OFFSET)" $(subst $(comma), ,$(TRIM_CORNERS)) || exit 1; \
 	  exit $$status
 
 clean:

@@ -4,8 +4,8 @@ block current: ctrl and the delay line gate by gate, alternating writes and read
 .include $ROOT/build/split/delay_line.spice
 .csparam vsup = {vdd}
 .option method=gear reltol=1e-4
-* the delay chain fails gmin stepping when cold: seed its input low
-.nodeset v(dl_in)=0
+* the delay chain fails gmin stepping when cold: seed its input high
+.nodeset v(dl_b)={vdd}
 
 * supplies: the bench's drivers, each block, the column loads
 Vdd vdd 0 {vdd}
@@ -38,8 +38,8 @@ Xbaq2 aq2 aq2_s vdd 0 sg13g2_buf_2
 Xbaq3 aq3 aq3_s vdd 0 sg13g2_buf_2
 
 * blocks, each gate of ctrl and of the delay line on a source of its own
-Xctrl acc rd wr sae pch_b wlen wden dl_in vdd_ctrl 0 ctrl_apart
-Xdelay dl_in trim0 trim1 trim2 sae vdd_delay 0 delay_line_apart
+Xctrl acc rd wr sae vdd pch_b wlen wden dl_b vdd_ctrl 0 ctrl_apart
+Xdelay dl_b trim0 trim1 trim2 sae vdd_delay 0 delay_line_apart
 Xdecoder aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd_decoder 0 row_decoder
 
@@ -96,7 +96,7 @@ XCsae sae 0 cparasitic C=13.6f
 XCwlen wlen 0 cparasitic C=6.8f
 
 .control
-save acc sae pch_b wlen wden dl_in i(vctrl) i(vdelay) i(vdecoder)
+save acc sae pch_b wlen wden dl_b i(vctrl) i(vdelay) i(vdecoder)
 foreach g $ctrl_groups
   save i(v.xctrl.v{$g})
 end

@@ -65,7 +65,7 @@ XBD14 dq14 dq14_src vdd 0 sg13g2_buf_2
 XBD15 dq15 dq15_src vdd 0 sg13g2_buf_2
 
 * macro core
-XDUT acc rd wr aq0 aq1 aq2 aq3
+XDUT acc rd wr rst_n aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + trim0 trim1 trim2
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 clinch_core
@@ -77,6 +77,6 @@ XDUT acc rd wr aq0 aq1 aq2 aq3
 * rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
 * xtrtol keeps the analog truncation tolerance that the d_cosim devices would cut to 1.
 .option method=gear reltol=1e-3 klu rshunt=1e12 xtrtol=7
-* the delay line's inverter chain fails gmin stepping when cold: seed its input low
-.nodeset v(xdut.dl_in)=0
+* the delay line's inverter chain fails gmin stepping when cold: seed its input high
+.nodeset v(xdut.dl_b)={vdd}
 .include $ROOT/benches/power_up_core.sp

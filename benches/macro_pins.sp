@@ -53,5 +53,5 @@ XDUT clk rst_n en we a0 a1 a2 a3
 * KLU and reltol 1e-3 run the whole macro 3 to 4 times faster (t_access moves by 2%).
 * rshunt stops the timestep collapse that KLU met in the clock buffer at 1.08 V, 125 C.
 .option method=gear reltol=1e-3 klu rshunt=1e12
-* the delay line's inverter chain fails gmin stepping when cold: seed its input low
-.nodeset v(xdut.xcore.dl_in)=0
+* the delay line's inverter chain fails gmin stepping when cold: seed its input high
+.nodeset v(xdut.xcore.dl_b)={vdd}

@@ -2,11 +2,11 @@ model column: bit-line split of the extracted column at two sense-enable delays
 * The model bench runs this deck with the extracted column's wiring as parameters:
 * c_wl, c_sae (fF on one column's nets). The word line comes from the row decoder and
 * SAE from the delay line at code 7, each loaded as in the macro, so their edges are the
-* macro's; the two delays are set by when DL_IN starts against WLEN.
+* macro's; the two delays are set by when DL_B starts against WLEN.
 
-* DL_IN against WLEN in ns, two delays about 50 ps apart at SAE
-.param lead_early=-0.14
-.param lead_late=-0.09
+* DL_B against WLEN in ns, two delays about 50 ps apart at SAE
+.param lead_early=0.11
+.param lead_late=0.16
 .csparam vsup={vdd}
 
 * supply
@@ -25,12 +25,12 @@ Vwlen wlen_src 0 pwl(0 0 5.2n 0 5.25n {vdd} 7.5n {vdd} 7.55n 0 15.2n 0 15.25n {v
 + 57.5n {vdd} 57.55n 0 65.2n 0 65.25n {vdd} 67.5n {vdd} 67.55n 0)
 Vwden wden_src 0 pwl(0 0 5.4n 0 5.45n {vdd} 7.4n {vdd} 7.45n 0 15.4n 0 15.45n {vdd}
 + 17.4n {vdd} 17.45n 0)
-Vdl dl_src 0 pwl(0 0 {25.2e-9 + 0.3*1e-9} 0 {25.25e-9 + 0.3*1e-9} {vdd} 27.5n {vdd}
-+ 27.55n 0 {35.2e-9 + lead_early*1e-9} 0 {35.25e-9 + lead_early*1e-9} {vdd} 37.5n {vdd}
-+ 37.55n 0 {45.2e-9 + lead_early*1e-9} 0 {45.25e-9 + lead_early*1e-9} {vdd} 47.5n {vdd}
-+ 47.55n 0 {55.2e-9 + lead_late*1e-9} 0 {55.25e-9 + lead_late*1e-9} {vdd} 57.5n {vdd}
-+ 57.55n 0 {65.2e-9 + lead_late*1e-9} 0 {65.25e-9 + lead_late*1e-9} {vdd} 67.5n {vdd}
-+ 67.55n 0)
+Vdl dl_src 0 pwl(0 {vdd} {25.2e-9 + 0.3*1e-9} {vdd} {25.25e-9 + 0.3*1e-9} 0 27.5n 0
++ 27.55n {vdd} {35.2e-9 + lead_early*1e-9} {vdd} {35.25e-9 + lead_early*1e-9} 0 37.5n 0
++ 37.55n {vdd} {45.2e-9 + lead_early*1e-9} {vdd} {45.25e-9 + lead_early*1e-9} 0 47.5n 0
++ 47.55n {vdd} {55.2e-9 + lead_late*1e-9} {vdd} {55.25e-9 + lead_late*1e-9} 0 57.5n 0
++ 57.55n {vdd} {65.2e-9 + lead_late*1e-9} {vdd} {65.25e-9 + lead_late*1e-9} 0 67.5n 0
++ 67.55n {vdd})
 Va a_src 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd}
 + 50.05n 0 60n 0 60.05n {vdd})
 VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
@@ -39,7 +39,7 @@ VD d_src 0 pwl(0 0 10n 0 10.05n {vdd})
 XBPCH pch_b pch_src vdd 0 sg13g2_buf_2
 XBWLEN wlen wlen_src vdd 0 sg13g2_buf_2
 XBWDEN wden wden_src vdd 0 sg13g2_buf_2
-XBDL dl_in dl_src vdd 0 sg13g2_buf_2
+XBDL dl_b dl_src vdd 0 sg13g2_buf_2
 XBA0 a0 a_src vdd 0 sg13g2_buf_2
 XBA1 a1 a_src vdd 0 sg13g2_buf_2
 XBA2 a2 a_src vdd 0 sg13g2_buf_2
@@ -49,7 +49,7 @@ XBD d d_src vdd 0 sg13g2_buf_2
 * word lines and sense enable
 Xdecoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 row_decoder
-Xline dl_in vdd vdd vdd sae vdd 0 delay_line
+Xline dl_b vdd vdd vdd sae vdd 0 delay_line
 
 * the column
 XDUT wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wden d sae q
@@ -132,7 +132,7 @@ Cwindow close_65 0 1p
 
 * read_path's solver settings
 .option method=gear reltol=1e-3 klu rshunt=1e12
-.nodeset v(dl_in)=0
+.nodeset v(dl_b)={vdd}
 
 .control
 save q wl0 wl15 sae xdut.bl xdut.blb

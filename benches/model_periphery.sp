@@ -2,26 +2,24 @@ model periphery: sequencer, ctrl, row decoder and delay line timing for the mode
 * The model bench runs this deck with the extracted column's wiring as parameters:
 * c_wl, c_sae, c_pch, c_wden (fF on one column's nets).
 
-.param code=7
-.param trim0bit={code - 2 * floor(code / 2)}
-.param trim1bit={floor(code / 2) - 2 * floor(code / 4)}
-.param trim2bit={floor(code / 4)}
 .csparam vsup={vdd}
 
 * supply
 Vdd vdd 0 {vdd}
 
 * pins: read W15 at 5 ns, which sets the sequencer's state as read_path does, then the timed
-* reads of W0 at 15 ns and W15 at 25 ns; pins change at the clock's falling edge
+* reads of W0 at 15 ns and W15 at 25 ns with code 0, and of W0 at 35 ns with code 7.
+* At code 7 SAE ends the word line before it rises, so the word line is timed at code 0.
+* The address changes at the clock's falling edge, TRIM in the middle of a low phase.
 Vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 Vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Ven en_src 0 {vdd}
 Vwe we_src 0 0
-Va a_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd})
+Va a_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0)
 Vd d_src 0 {vdd}
-Vtrim0 trim0_src 0 {vdd * trim0bit}
-Vtrim1 trim1_src 0 {vdd * trim1bit}
-Vtrim2 trim2_src 0 {vdd * trim2bit}
+Vtrim0 trim0_src 0 pwl(0 0 32.5n 0 32.55n {vdd})
+Vtrim1 trim1_src 0 pwl(0 0 32.5n 0 32.55n {vdd})
+Vtrim2 trim2_src 0 pwl(0 0 32.5n 0 32.55n {vdd})
 
 * pin drivers
 Xbclk clk clk_src vdd 0 sg13g2_buf_2
@@ -58,10 +56,10 @@ Xseq clk rst_n en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + acc rd wr aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vdd 0 seq
-Xctrl acc rd wr sae pch_b wlen wden dl_in vdd 0 ctrl
+Xctrl acc rd wr sae vdd pch_b wlen wden dl_b vdd 0 ctrl
 Xdecoder aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 row_decoder
-Xline dl_in trim0 trim1 trim2 sae vdd 0 delay_line
+Xline dl_b trim0 trim1 trim2 sae vdd 0 delay_line
 
 * The 16 columns as the periphery sees them: the leaves on their control nets and their
 * extracted wiring. The columns hold the same data, so their leaves share nets, one
@@ -187,60 +185,74 @@ Xwrite15 wden dq15 vdd vdd vdd 0 write_driver
 
 * step bound over the timed reads
 * A sine across a capacitor holds the step near 4 ps from the clock's rising corner to past
-* the word line, without breakpoints, and the step grows to 250 ps elsewhere. Each window starts
+* the timed edge, without breakpoints, and the step grows to 250 ps elsewhere. Each window starts
 * on a breakpoint, where the step is already small, and lasts a whole number of periods, so that
 * its second sine cancels the first (records/model_convergence.md).
+* Every timed edge must fall inside its window, which the control section checks.
+.param window=1.32e-9
+.csparam window={window}
 Vwindow_15 window_15 0 sin(0 1 25g 15n)
-Vclose_15 close_15 window_15 sin(0 -1 25g 16.32n)
+Vclose_15 close_15 window_15 sin(0 -1 25g {15e-9 + window})
 Vwindow_25 window_25 close_15 sin(0 1 25g 25n)
-Vclose_25 close_25 window_25 sin(0 -1 25g 26.32n)
-Cwindow close_25 0 1p
+Vclose_25 close_25 window_25 sin(0 -1 25g {25e-9 + window})
+Vwindow_35 window_35 close_25 sin(0 1 25g 35n)
+Vclose_35 close_35 window_35 sin(0 -1 25g {35e-9 + window})
+Cwindow close_35 0 1p
 
 * read_path's solver settings
 .option method=gear reltol=1e-3 klu rshunt=1e12
-* the delay chain fails gmin stepping when cold: seed its input low
-.nodeset v(dl_in)=0
+* the delay chain fails gmin stepping when cold: seed its input high
+.nodeset v(dl_b)={vdd}
 
 .control
 save clk acc wlen wl0 wl15 sae
 let half = vsup / 2
-foreach pass 7
-  tran 5p 32n 0 250p
-  let last = length(time) - 1
-  if time[last] lt 31.9n
-    echo "model_periphery: error: the transient stopped early"
+tran 5p 42n 0 250p
+let last = length(time) - 1
+if time[last] lt 41.9n
+  echo "model_periphery: error: the transient stopped early"
+  quit 1
+end
+
+* the timed reads: W0 at 15 ns, W15 at 25 ns, W0 at 35 ns
+foreach read 15 25 35
+  let from = $read * 1e-9
+  set line = wl0
+  set code = 0
+  if $read = 25
+    set line = wl15
+  end
+  if $read = 35
+    set code = 7
+  end
+  let t_clk = -1
+  let t_acc = -1
+  let t_wlen = -1
+  let t_end = -1
+  meas tran t_clk when v(clk)=$&half rise=1 td=$&from > /dev/null
+  meas tran t_acc when v(acc)=$&half rise=1 td=$&from > /dev/null
+  meas tran t_wlen when v(wlen)=$&half rise=1 td=$&from > /dev/null
+  if $code = 0
+    set last_edge = wlen_wl
+    meas tran t_end when v($line)=$&half rise=1 td=$&from > /dev/null
+  else
+    set last_edge = wlen_sae
+    meas tran t_end when v(sae)=$&half rise=1 td=$&from > /dev/null
+  end
+  if t_clk lt 0 | t_acc lt t_clk | t_wlen lt t_acc | t_end lt t_wlen
+    echo "model_periphery: error: an edge is missing in the read at $read ns, code $code"
     quit 1
   end
-  * the timed reads: W0 at 15 ns, W15 at 25 ns
-  foreach read 15 25
-    let from = $read * 1e-9
-    set line = wl0
-    if $read = 25
-      set line = wl15
-    end
-    let t_clk = -1
-    let t_acc = -1
-    let t_wlen = -1
-    let t_wl = -1
-    let t_sae = -1
-    meas tran t_clk when v(clk)=$&half rise=1 td=$&from > /dev/null
-    meas tran t_acc when v(acc)=$&half rise=1 td=$&from > /dev/null
-    meas tran t_wlen when v(wlen)=$&half rise=1 td=$&from > /dev/null
-    meas tran t_wl when v($line)=$&half rise=1 td=$&from > /dev/null
-    meas tran t_sae when v(sae)=$&half rise=1 td=$&from > /dev/null
-    if t_clk lt 0 | t_acc lt t_clk | t_wlen lt t_acc | t_wl lt t_wlen | t_sae lt t_acc
-      echo "model_periphery: error: an edge is missing in the read at $read ns, code $pass"
-      quit 1
-    end
-    let value = (t_acc - t_clk) * 1e9
-    echo "clk_acc_{$pass}_{$read} = $&value"
-    let value = (t_wlen - t_acc) * 1e9
-    echo "acc_wlen_{$pass}_{$read} = $&value"
-    let value = (t_wl - t_wlen) * 1e9
-    echo "wlen_wl_{$pass}_{$read} = $&value"
-    let value = (t_sae - t_acc) * 1e9
-    echo "acc_sae_{$pass}_{$read} = $&value"
+  if t_end gt from + window
+    echo "model_periphery: error: the read at $read ns ends after its fine-step window"
+    quit 1
   end
+  let value = (t_acc - t_clk) * 1e9
+  echo "clk_acc_{$code}_{$read} = $&value"
+  let value = (t_wlen - t_acc) * 1e9
+  echo "acc_wlen_{$code}_{$read} = $&value"
+  let value = (t_end - t_wlen) * 1e9
+  echo "{$last_edge}_{$code}_{$read} = $&value"
 end
 .endc
 .end

@@ -65,9 +65,9 @@ Vtrim2 trim2_src 0 {vdd * floor(code / 4)}
 Xtrim0_buffer trim0 trim0_src vdd 0 sg13g2_buf_2
 Xtrim1_buffer trim1 trim1_src vdd 0 sg13g2_buf_2
 Xtrim2_buffer trim2 trim2_src vdd 0 sg13g2_buf_2
-Vdl_source dl_source 0 pwl(0 0 0.3n 0 0.35n {vdd} 2.3n {vdd} 2.35n 0 10.3n 0 10.35n {vdd} 12.3n {vdd} 12.35n 0)
-Xdl_buffer dl_in dl_source vdd 0 sg13g2_buf_2
-Xline dl_in trim0 trim1 trim2 sae vdd 0 delay_line
+Vdl_source dl_source 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 2.3n 0 2.35n {vdd} 10.3n {vdd} 10.35n 0 12.3n 0 12.35n {vdd})
+Xdl_buffer dl_b dl_source vdd 0 sg13g2_buf_2
+Xline dl_b trim0 trim1 trim2 sae vdd 0 delay_line
 
 * the other 15 columns on SAE: their sense amplifiers and wiring
 Csae sae 0 {16 * c_sae * 1e-15}
@@ -97,10 +97,10 @@ Xnext qn q vdd 0 sg13g2_inv_1
 
 * Q starts low: the first decision raises it, the second lowers it
 .ic v(xsa.hold)=0
-.nodeset v(dl_in)=0
+.nodeset v(dl_b)={vdd}
 
 * step bound over the timed decisions
-* A sine across a capacitor holds the step near 2.3 ps from DL_IN's rising corner to past Q,
+* A sine across a capacitor holds the step near 2.3 ps from DL_B's falling corner to past Q,
 * without breakpoints, and the step grows to 250 ps elsewhere. Each window starts on a
 * breakpoint, where the step is already small, and lasts a whole number of periods, so that its
 * second sine cancels the first (records/model_convergence.md).
@@ -166,7 +166,7 @@ foreach index 0 1
   let value = t_fall_q * 1e9
   echo "sense_fall_q_$input = $&value"
   let t_line = -1
-  meas tran t_line trig v(dl_in) val=$half rise=1 targ v(sae) val=$half rise=1
+  meas tran t_line trig v(dl_b) val=$half fall=1 targ v(sae) val=$half rise=1
   let value = t_line * 1e9
   echo "line_7_$input = $&value"
 end
@@ -176,7 +176,7 @@ alterparam code = 0
 reset
 tran 5p 3n 0 250p
 let t_line = -1
-meas tran t_line trig v(dl_in) val=$half rise=1 targ v(sae) val=$half rise=1
+meas tran t_line trig v(dl_b) val=$half fall=1 targ v(sae) val=$half rise=1
 if t_line le 0
   echo "model_sense: error: no sense enable at code 0"
   quit 1

@@ -164,17 +164,17 @@ proc main {{mode full}} {
         c_wden [dict get $wiring WDEN] c_q [dict get $wiring Q] \
         c_bl [dict get $wiring bl] c_blb [dict get $wiring blb]]
 
-    # periphery: clock to ACC, word line, sense enable at codes 7 and 0
+    # periphery: clock to ACC and the word line at code 0, WLEN to SAE at code 7
     compose_deck $root/benches/model_periphery.sp $folder/model_periphery.sp $includes $loads
     set names {}
-    foreach read {15 25} {
-        foreach figure {clk_acc acc_wlen wlen_wl acc_sae} { lappend names ${figure}_7_$read }
-    }
+    foreach figure {clk_acc_0 acc_wlen_0 wlen_wl_0} { lappend names ${figure}_15 ${figure}_25 }
+    lappend names wlen_sae_7_35
     set periphery [run_spice $folder/model_periphery.sp $folder/model_periphery.log $names]
     set get [list apply {{figures name} {dict get $figures $name}}]
-    foreach {parameter figure} {t_clk_acc clk_acc t_wlen acc_wlen t_decode wlen_wl t_line0 acc_sae} {
-        set $parameter [mean [{*}$get $periphery ${figure}_7_15] [{*}$get $periphery ${figure}_7_25]]
+    foreach {parameter figure} {t_clk_acc clk_acc_0 t_wlen acc_wlen_0 t_decode wlen_wl_0} {
+        set $parameter [mean [{*}$get $periphery ${figure}_15] [{*}$get $periphery ${figure}_25]]
     }
+    set t_wlen_sae [{*}$get $periphery wlen_sae_7_35]
 
     # column: split at two SAE delays
     compose_deck $root/benches/model_column.sp $folder/model_column.sp $includes $loads
@@ -219,7 +219,7 @@ proc main {{mode full}} {
 
     # model: the same sequence in Icarus
     set parameters [dict create t_clk_acc $t_clk_acc t_wlen $t_wlen t_decode $t_decode \
-        t_line0 $t_line0 t_tap $t_tap s_split $s_split t_on $t_on v_offset $v_offset \
+        t_wlen_sae $t_wlen_sae t_tap $t_tap s_split $s_split t_on $t_on v_offset $v_offset \
         t_sense_ref $t_sense_ref tau_sense $tau_sense v_sense_ref $v_low t_out $t_out]
     set handle [open $folder/model_parameters.sv w]
     puts $handle "module model_parameters;"

@@ -3,11 +3,13 @@
 
 module seq_bench #(
     parameter int SEED          = 7,
-    parameter int RANDOM_CYCLES = 2000
+    parameter int RANDOM_CYCLES = 2000,
+    parameter int TRIM          = 0
 );
 
     localparam real PERIOD = 10.0;
     localparam int  WORDS  = 16;
+    localparam int  SWEEP_STEPS = 50;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b1;
@@ -22,7 +24,7 @@ module seq_bench #(
     wire  [15:0] dq;
 
     clinch_array_model model (
-        .CLK(clk), .RST_N(rst_n), .EN(en), .WE(we), .A(a), .D(d), .TRIM(3'd4), .Q(q)
+        .CLK(clk), .RST_N(rst_n), .EN(en), .WE(we), .A(a), .D(d), .TRIM(TRIM[2:0]), .Q(q)
     );
 
     // A second sequencer on the same pins shows its outputs, which the model keeps inside.
@@ -46,7 +48,19 @@ module seq_bench #(
     logic        sampled_we;
     logic [3:0]  sampled_a;
     logic [15:0] sampled_d;
+    logic        write_pending = 1'b0;
 
+    // accesses that RST_N cut, by outcome
+    int reads_unknown  = 0;
+    int reads_kept     = 0;
+    int writes_kept    = 0;
+    int writes_unknown = 0;
+
+    // times after the rise at which RST_N falls in the sweep
+    realtime delays[$];
+    realtime boundaries[2];
+
+    realtime rise_time     = 0.0;
     realtime acc_rise_time = -1.0;
     realtime last_change   = 0.0;
     realtime last_reset    = -1.0;
@@ -59,23 +73,53 @@ module seq_bench #(
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // update the reference at each rise
+    // sample the pins at each rise, and the word that a read must show
     always @(posedge clk) begin
         cycle++;
         acc_rises = 0;
+        rise_time = $realtime;
         sampled_access = rst_n && en;
         sampled_we = we;
         sampled_a = a;
         sampled_d = d;
-        if (rst_n && en) begin
-            if (we) begin
-                reference[a] = d;
-                written[a] = 1'b1;
-            end else if (written[a]) begin
-                q_expected = reference[a];
+        write_pending = rst_n && en && we;
+        if (rst_n && en && !we) begin
+            q_expected = reference[a];
+            q_known = written[a];
+        end
+    end
+
+    // store a write in the reference at the fall, unless RST_N stopped it
+    always @(negedge clk) begin
+        if (write_pending) begin
+            reference[sampled_a] = sampled_d;
+            written[sampled_a] = 1'b1;
+        end
+        write_pending = 1'b0;
+    end
+
+    // RST_N in the high phase
+    // A read cut before SAE leaves Q unknown, a write cut after ACC's rise leaves its word
+    // unknown, and a write cut before ACC's rise never starts. The boundaries are the model's
+    // own t_acc and t_sae of this access.
+    always @(negedge rst_n) begin
+        realtime elapsed;
+        elapsed = $realtime - rise_time;
+        if (clk === 1'b1 && sampled_access) begin
+            if (!sampled_we && elapsed < model.t_sae) begin
+                q_expected = 16'bx;
                 q_known = 1'b1;
+                reads_unknown++;
+            end else if (!sampled_we) begin
+                reads_kept++;
+            end else if (elapsed < model.t_acc) begin
+                write_pending = 1'b0;
+                writes_kept++;
             end else begin
-                q_known = 1'b0;
+                write_pending = 1'b0;
+                reference[sampled_a] = 16'bx;
+                written[sampled_a] = 1'b1;
+                writes_unknown++;
             end
         end
     end
@@ -145,6 +189,25 @@ module seq_bench #(
         repeat (cycles) step(1'b0, $random(seed), $random(seed), $random(seed));
     endtask
 
+    task automatic read_every_word;
+        for (int w = 0; w < WORDS; w++) read_word(w);
+    endtask
+
+    // cut one access with RST_N a delay after the rise, release it with the pins in the low phase
+    task automatic cut(input logic write, input int word, input logic [15:0] data, input realtime delay);
+        en = 1'b1;
+        we = write;
+        a  = word[3:0];
+        d  = data;
+        @(posedge clk);
+        #(delay) rst_n = 1'b0;
+        #0.01;
+        if ({acc, rd, wr} !== 3'b000) fail("ACC, RD or WR still high after RST_N fell");
+        @(negedge clk);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+    endtask
+
     function automatic logic [15:0] pattern(input int word, input logic inverse);
         logic [15:0] value;
         value = {word[3:0], ~word[3:0], 8'hA5} ^ (16'h0001 << word);
@@ -202,6 +265,38 @@ module seq_bench #(
         #(PERIOD * 0.27) rst_n = 1'b1;
         read_word(10);
         read_word(9);
+
+        $display("seq_bench: RST_N swept across the high phase of a read and of a write");
+        for (int w = 0; w < WORDS; w++) write_word(w, pattern(w, 1'b0));
+        read_word(0);
+        reads_unknown = 0;
+        reads_kept = 0;
+        writes_kept = 0;
+        writes_unknown = 0;
+        boundaries = '{model.t_acc, model.t_sae};
+        // The grid is offset by half a point, so that no fall meets the check at a quarter period.
+        for (int point = 0; point < SWEEP_STEPS; point++)
+            delays.push_back((point + 0.5) * PERIOD / (2 * SWEEP_STEPS));
+        foreach (boundaries[i]) begin
+            delays.push_back(boundaries[i] - 0.001);
+            delays.push_back(boundaries[i] + 0.001);
+        end
+        foreach (delays[i]) begin
+            int word;
+            word = i % WORDS;
+            cut(1'b0, word, $random(seed), delays[i]);
+            read_every_word();
+            cut(1'b1, word, pattern(word, 1'b1), delays[i]);
+            read_every_word();
+            write_word(word, pattern(word, 1'b0));
+            read_word(word);
+        end
+        $display("seq_bench: %0d reads cut: Q unknown after %0d, as read after %0d",
+            reads_unknown + reads_kept, reads_unknown, reads_kept);
+        $display("seq_bench: %0d writes cut: word kept after %0d, unknown after %0d",
+            writes_kept + writes_unknown, writes_kept, writes_unknown);
+        if (reads_unknown == 0 || reads_kept == 0 || writes_kept == 0 || writes_unknown == 0)
+            fail("the sweep missed one outcome of a reset");
 
         $display("seq_bench: %0d random cycles, seed %0d", RANDOM_CYCLES, SEED);
         repeat (RANDOM_CYCLES) begin

@@ -175,8 +175,9 @@ landed figures, by hand arithmetic (B1 to B5). The plan takes them in four steps
 proof first (Step 0: M2, B5), then the sense timing (Step 1: D2, D3, D7 to D14, B1), the
 retention mode in a column that tiles (Step 2: D1, D4 to D6, B2 to B4) and the whole core
 drawn (Step 3: D15). A later review of the read benches' time step (D16) was taken before
-Step 1. Step 0 and D16 are built; every other finding here is open, and its test is named
-where the step that builds it will run it.
+Step 1. Step 0, D16 and the sense timing of Step 1 (D2, D3, D7 to D9, D14, B1) are built, D3's
+record is not yet complete; every other finding here is open, and its test is named where the
+step that builds it will run it.
 
 .. list-table::
    :header-rows: 1
@@ -193,11 +194,12 @@ where the step that builds it will run it.
    * - D2
      - RST_N 0.18 ns after the clock in a read fires SAE with no word line.
      - DL_IN from the word-line enable path; SAE held until ACC falls; the model's Q unknown.
-     - Open (Step 1): the reset bench at ss and ff; seq_bench's sweep of RST_N.
+     - Built (Step 1): the reset bench at ss and ff (words_kept); seq_bench's sweep of RST_N.
    * - D3
      - Mismatch at fs, 1.08 V, -40 C, code 4: worst of five seeds 47.4 mV.
      - The trim's 10-seed guard at the thinnest end.
-     - Open (Step 1): make trim's record.
+     - Built (Step 1), not yet recorded at every corner: make trim's record (pending,
+       trim_mismatch_guard).
    * - D4, D5, D6
      - The sense pair's fingers and routes are not symmetric; Q runs beside BLB.
      - Symmetric diffusions and routes; Q away from the bit lines.
@@ -205,12 +207,13 @@ where the step that builds it will run it.
    * - D7
      - The word line stays on 0.7 ns after SAE.
      - SAE ends the word line within 0.2 ns at ss.
-     - Open (Step 1): read_path's figure of it; supply_current.
+     - Built (Step 1): periph_timing's t_wl_off at ss; supply_current.
    * - D8, D9, D10
      - March C- never at the thinnest end; an unfinished run counted as a failing code; codes.csv
        indices unchecked.
      - March C- at the thinnest end; an error stops the corner; indices checked.
-     - Open (Step 1): make trim; test cases in tests/cases/.
+     - D8 and D9 built (Step 1): make trim and its test cases in tests/cases/. D10 open (the
+       benches and scripts issue).
    * - D11
      - The flow's setup and hold figures each from one corner only.
      - Each figure the worst over both corners.
@@ -226,7 +229,8 @@ where the step that builds it will run it.
    * - D14
      - seq_bench runs the model at TRIM = 4 with its typed-in defaults.
      - The tt code from trim/codes.sp.
-     - Open (Step 1): seq_bench.
+     - Built with Step 1, as the new sense timing leaves code 4 no split in the model:
+       seq_bench.
    * - D15
      - 16 separate column copies: the coupling between neighbouring bit lines is simulated nowhere.
      - The whole core drawn and extracted as one leaf.
@@ -242,7 +246,7 @@ where the step that builds it will run it.
    * - B1
      - A reset in a write pulses word line 0 onto the written bit lines.
      - Buffered RST_N closes WLEN and WDEN in one gate before AQ moves.
-     - Open (Step 1): the reset bench, words_kept.
+     - Built (Step 1): the reset bench, words_kept.
    * - B2, B3, B4
      - Waking from retention: header inrush, floating Q pins, a dwell too short to move VDDC.
      - Trickle header, Q on VDD through a NOR2, retention_data starting in retention.
@@ -380,6 +384,41 @@ trim code 4, in build/verify of the lead's checkout).
      - records/read_convergence.md, records/model_convergence.md,
        records/checker_convergence.md, records/trim.md, with their commands; CI run of commit
        3df4e1d, 2026-12-25 (README, Results and Run times)
+   * - D2, B1
+     - The reset bench (benches/reset.sp): the whole macro with the sequencer as transistors,
+       four accesses cut by RST_N (after SAE, 0.2 ns after CLK, between the word line and SAE,
+       and 2 ns into a write), the peaks of the unaddressed word lines and all 16 words on the
+       storage nodes; run on the ctrl of before and of now, at ss and ff, both temperature
+       ends. seq_bench sweeps RST_N over 54 reads and 54 writes of the model.
+     - Before: in the cut write AQ cleared 0.35 to 0.86 ns before WLEN fell and word line 0
+       rose to the supply (1096 to 1338 mV) onto the written bit lines; at ff, SAE fired with
+       no word line after the 0.2 ns cut. No word was lost at these ends. Now: WLEN falls 0.058
+       to 0.169 ns before AQ moves, no unaddressed word line passes 3.8 mV, SAE does not fire
+       after the 0.2 ns cut, and words_kept is 16 at all four ends. seq_bench: no failure;
+       Q unknown after 15 of the cut reads, the word unknown after 49 of the cut writes.
+     - records/reset.md, with its commands; ``make seq-bench`` (doc/sequencer.md), runs of
+       2026-12-26; the row words_kept in CI
+   * - D7
+     - periph_timing: SAE's rise to the selected word line's fall, worst of three reads, at
+       the seven corners of doc/periphery.md; supply_current at tt.
+     - 1.01 ns at ss, 1.08 V, -40 C before (a probe deck on periph_timing's netlist); now 0.191
+       ns there, 0.190 ns at ss, 125 C and 0.080 to 0.151 ns elsewhere. supply_current went from
+       273.8 to 282.1 uA (tt, code 3): the wider pull-ups that end the word line load WLEN more
+       than the shorter bit-line swing saves (pending, review_m6_current).
+     - ``signoff sim signoff/clinch.toml periph_timing`` and ``... supply_current --corner tt``,
+       runs of 2026-12-26
+   * - D3, D8, D9
+     - make trim with the 10-seed guard at each corner's thinnest end, March C- there, and an
+       error that stops the corner; the trim's test cases in tests/cases/ (trim_*), run by
+       ``make test``.
+     - On the new sense timing code 4 passed the nominal search at every corner (smallest
+       148.6 mV, sf, 1.08 V, -40 C). The guard then found seed 4 at 89.4 mV at tt and 89.9 mV
+       at sf, and seed 2 at 88.2 mV at ss, and stepped those corners to code 3. Seed 1 at ff
+       and fs and seed 5 at tt, code 3 (timestep too small on the clock net), and seed 3 at ss
+       (no operating point) could not finish, and each stopped its corner, as D9 requires; the
+       codes were not rewritten.
+       The tests pass.
+     - records/trim_guard_run.md (make trim of 2026-12-26); pending, trim_mismatch_guard
    * - R9
      - snm with the state seeds swapped; a copy with one seed for both states.
      - Swapped order: 252.6 mV, as the nominal run; one seed: the run fails with "state 0 not

@@ -16,9 +16,18 @@ figure() {
     fi
 }
 
+# read tt's trim code, because the model's defaults are typical
+trim=$(tclsh /dev/stdin <<'EOF'
+source benches/model_vs_column.tcl
+puts [trim_code trim/codes.sp 0]
+EOF
+)
+echo "seq_bench: TRIM = $trim, the tt code of trim/codes.sp"
+
 # bench around the model
 echo "seq_bench: compiling benches/seq_bench.sv with $model"
-iverilog -g2012 -Wall -o "$work/seq_bench.vvp" -s seq_bench benches/seq_bench.sv "$model" rtl/seq.sv
+iverilog -g2012 -Wall -o "$work/seq_bench.vvp" -s seq_bench -P seq_bench.TRIM="$trim" \
+    benches/seq_bench.sv "$model" rtl/seq.sv
 vvp -n "$work/seq_bench.vvp" | tee "$work/seq_bench.log"
 figure failures "$work/seq_bench.log"
 

@@ -1,12 +1,12 @@
 * clinch_core: macro without the sequencer
-.subckt clinch_core ACC RD WR AQ0 AQ1 AQ2 AQ3
+.subckt clinch_core ACC RD WR RST_N AQ0 AQ1 AQ2 AQ3
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + TRIM0 TRIM1 TRIM2
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * phase control and sense timing
-Xctrl ACC RD WR SAE PCH_B WLEN WDEN DL_IN VDD VSS ctrl
-Xdelay DL_IN TRIM0 TRIM1 TRIM2 SAE VDD VSS delay_line
+Xctrl ACC RD WR SAE RST_N PCH_B WLEN WDEN DL_B VDD VSS ctrl
+Xdelay DL_B TRIM0 TRIM1 TRIM2 SAE VDD VSS delay_line
 
 * word lines
 Xdecoder AQ0 AQ1 AQ2 AQ3 WLEN

@@ -136,12 +136,13 @@ check committed_codes_match_csv {
 # trim search
 source scripts/trim_search.tcl
 proc steps_of {case} { trim::read_steps tests/cases/trim_steps_$case.csv }
+proc seeds_of {case} { trim::read_seeds tests/cases/trim_seeds_$case.csv }
 check trim_first_code_four {
-    set steps [steps_of code4]
+    set steps [steps_of wrong_read]
     expect_equal [trim::first_code $steps scaled] 4 "scaled code"
     expect_equal [trim::smallest_split $steps scaled 4] 104.7 "scaled split"
     expect_equal [trim::smallest_split $steps nominal 4] 108.8 "nominal split"
-    expect_equal [trim::status_at $steps scaled 6 {1.08 125}] error "failed run"
+    expect_equal [trim::status_at $steps scaled 6 {1.08 125}] wrong "wrong read"
 }
 check trim_code_needs_both_wirings {
     set steps [steps_of nominal_short]
@@ -151,11 +152,11 @@ check trim_code_needs_both_wirings {
     expect_equal [trim::first_code $steps {scaled nominal}] 3 "code, wirings in the other order"
     expect_equal [trim::thinnest_end $steps {nominal scaled} 3] {1.08 -40 nominal 181.9} "thinnest end"
     expect_error {trim::thinnest_end $steps {nominal scaled} 4} "code 4 does not pass"
-    set lowest [trim::lowest_run $steps 4]
-    expect_equal [dict get $lowest split_mv] 83.7 "lowest run of code 4"
-    expect_equal [dict get $lowest wiring] nominal "its wiring"
-    expect_equal [dict get [trim::lowest_run $steps 3] split_mv] 181.9 "lowest run of code 3"
-    expect_error {trim::lowest_run [steps_of code4] 6} "code 6 has no finished run"
+    set failing [trim::failing_run $steps {} 4]
+    expect_equal [dict get $failing split_mv] 83.7 "failing run of code 4"
+    expect_equal [dict get $failing wiring] nominal "its wiring"
+    expect_error {trim::failing_run $steps {} 3} "code 3 has no failing run"
+    expect_equal [dict get [trim::failing_run [steps_of wrong_read] {} 6] status] wrong "wrong read of code 6"
 }
 check trim_wirings_thinner_first {
     expect_equal [trim::wirings 1.0] nominal "typ"
@@ -176,14 +177,22 @@ check trim_refuses_table_cut_short {
     expect_error {trim::first_code [steps_of cut_short]} "code 5 has no failing end"
 }
 check trim_no_code {
-    expect_equal [trim::first_code [steps_of none]] -1 "code"
-    expect_error {trim::smallest_split [steps_of none] scaled 0} "no scaled split"
+    expect_equal [trim::first_code [steps_of no_code]] -1 "code"
+    expect_equal [dict get [trim::decide [steps_of no_code] {} scaled] action] none "decision"
+    expect_error {trim::smallest_split [steps_of no_code] scaled 0} "no scaled split"
 }
 check trim_refuses_bad_tables {
     expect_error {steps_of garbled} "cannot read"
     expect_error {steps_of short_row} "cannot read"
     expect_error {steps_of missing} "no such file"
     expect_error {trim::first_code [steps_of false_pass]} "marked pass at 72.0"
+    expect_error {trim::read_seeds tests/cases/trim_steps_guard.csv} "unexpected header"
+    set row [dict create wiring scaled code 4 vdd 1.08 temp 125 split_mv 10000 t_access_ns 0 t_sae_ns 0 status error seconds 9 cause x]
+    expect_equal [trim::good_row $row] 0 "failed run with a split"
+    expect_equal [trim::good_row [dict replace $row status wrong]] 0 "wrong read with a split"
+    expect_equal [trim::good_row [dict replace $row split_mv "" status wrong]] 1 "wrong read"
+    expect_equal [trim::good_row [dict replace $row split_mv "" seed 0]] 0 "seed 0"
+    expect_error {trim::status_at [list [dict replace $row split_mv 120.0 status short]] scaled 4 {1.08 125}} "marked short at 120.0"
 }
 check trim_end_status {
     expect_equal [trim::end_status {split_mv 90.0} 0] pass "at the limit"
@@ -192,6 +201,126 @@ check trim_end_status {
     expect_equal [trim::end_status {split_mv 150.0} 1] error "failed run"
     expect_equal [trim::end_status {t_access_ns 1.8} 0] error "no split"
 }
+
+# runs judged from their logs: a wrong read fails the code, a run that cannot finish stops
+proc judge_case {case exit_code} {
+    set judged [trim::judge_run [trim::read_text tests/cases/trim_log_$case.log] $exit_code]
+    return [list [dict get $judged status] [dict get $judged cause]]
+}
+check trim_judges_runs {
+    expect_equal [judge_case good 0] {pass {}} "good run"
+    lassign [judge_case wrong_read 1] status cause
+    expect_equal $status wrong "wrong read"
+    expect_equal $cause "read_path: error: q3 did not fall in the read of W0 and 1 more" "its cause"
+    foreach {case exit_code kind} {
+        no_op 1 {no operating point: Error: Transient op failed}
+        timestep 1 {timestep too small: doAnalyses: TRAN:  Timestep too small}
+        no_figure 0 {no figure: no split_mv printed}
+        parse_error 1 {ngspice error: Error: unknown subckt}
+        failed_measure 0 {ngspice error: Error: measure  bl0}
+        good 139 {crash: ngspice exit status 139}
+        good {killed by SIGSEGV} {crash: ngspice killed by SIGSEGV}
+        wrong_read 0 {ngspice error: read failures with exit status 0}
+        no_figure 1 {ngspice error: exit status 1}
+    } {
+        lassign [judge_case $case $exit_code] status cause
+        expect_equal $status error "$case, exit $exit_code"
+        if {![string match "$kind*" $cause]} { error "$case, exit $exit_code: cause '$cause', expected '$kind'" }
+    }
+}
+
+# a run that cannot finish stops the corner, at a nominal end or at a seed
+check trim_stops_on_run_that_cannot_finish {
+    expect_error {trim::first_code [steps_of code4]} "code 6 at 1.08 V, 125 C, scaled wiring could not finish: read_path"
+    expect_error {trim::first_code [steps_of none]} "code 3 at 1.08 V, 125 C, scaled wiring could not finish: doAnalyses"
+    expect_error {trim::decide [steps_of no_figure] {} {scaled nominal}} "code 6 at 1.08 V, 125 C, scaled wiring could not finish: no figure"
+    expect_error {trim::decide [steps_of timestep] {} {scaled nominal}} "code 4 at 1.08 V, -40 C, scaled wiring could not finish: timestep too small"
+    expect_error {trim::decide [steps_of guard] [seeds_of no_op] {scaled nominal}} \
+        "seed 4 of code 4 at 1.08 V, 125 C, scaled wiring could not finish: no operating point"
+}
+
+# mismatch guard: the seeds run at the candidate's thinnest end, one code slower if they fail
+check trim_guard_passes_at_first_code {
+    set steps [steps_of guard]
+    set decision [trim::decide $steps {} {scaled nominal}]
+    expect_equal $decision {action seeds code 4 wiring scaled vdd 1.08 temp 125 seeds {1 2 3 4 5 6 7 8 9 10}} "seeds asked"
+    expect_equal [trim::decide $steps [seeds_of guard_pass] {scaled nominal}] {action done code 4} "decision"
+    set worst [trim::worst_seed [seeds_of guard_pass] 4]
+    expect_equal [list [dict get $worst seed] [dict get $worst split_mv]] {7 91.2} "worst seed"
+    expect_equal [trim::decide [lrange $steps 0 5] {} {scaled nominal}] {action nominal code 4 wiring nominal vdd 1.08 temp -40} "next end"
+}
+check trim_guard_low_seed_steps_slower {
+    set steps [steps_of guard_step]
+    set seeds [seeds_of low]
+    expect_equal [trim::decide $steps $seeds {scaled nominal}] {action done code 3} "decision"
+    expect_equal [trim::first_code $steps {scaled nominal}] 4 "candidate"
+    expect_equal [trim::decide [lrange $steps 0 10] [lrange $seeds 0 6] {scaled nominal}] \
+        {action nominal code 3 wiring scaled vdd 1.08 temp 125} "after seed 7"
+    expect_equal [trim::decide [lrange $steps 0 10] [lrange $seeds 0 5] {scaled nominal}] \
+        {action seeds code 4 wiring scaled vdd 1.08 temp 125 seeds {7 8 9 10}} "before seed 7"
+    expect_equal [trim::decide $steps [lrange $seeds 0 6] {scaled nominal}] \
+        {action seeds code 3 wiring scaled vdd 1.08 temp 125 seeds {1 2 3 4 5 6 7 8 9 10}} "seeds of code 3"
+    set failing [trim::failing_run $steps $seeds 4]
+    expect_equal [list [dict get $failing seed] [dict get $failing split_mv]] {7 84.2} "failing run of code 4"
+    expect_equal [dict get [trim::worst_seed $seeds 3] split_mv] 138.4 "worst seed of code 3"
+    expect_error {trim::worst_seed $seeds 4} "seed 8 of code 4 has no finished run"
+}
+check trim_guard_wrong_read_steps_slower {
+    set steps [steps_of guard_step]
+    set seeds [seeds_of wrong_read]
+    expect_equal [trim::decide $steps $seeds {scaled nominal}] {action done code 3} "decision"
+    expect_equal [trim::decide [lrange $steps 0 10] [lrange $seeds 0 2] {scaled nominal}] \
+        {action nominal code 3 wiring scaled vdd 1.08 temp 125} "after the wrong read"
+    set failing [trim::failing_run $steps $seeds 4]
+    expect_equal [list [dict get $failing seed] [dict get $failing status]] {3 wrong} "failing run of code 4"
+}
+check trim_guard_seeds_at_thinnest_end_only {
+    set moved [lmap row [seeds_of guard_pass] { dict replace $row temp -40 }]
+    expect_error {trim::decide [steps_of guard] $moved {scaled nominal}} "not at the code's thinnest end"
+}
+
+# mismatch header, as signoff makes its samples
+check trim_header_mismatch {
+    set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set header "* ss\n.lib $models/cornerMOSlv.lib mos_ss\n.lib $models/cornerMOShv.lib mos_ss\n.lib $models/cornerRES.lib res_wcs\n.lib $models/cornerCAP.lib cap_wcs\n.lib $models/cornerHBT.lib hbt_wcs\n.lib $models/cornerDIO.lib dio_ss\n.option seed=1 \n.temp -40\n.param vdd=1.08\n"
+    set want "* ss\n.lib $models/cornerMOSlv.lib mos_ss_mismatch\n.lib $models/cornerMOShv.lib mos_ss_mismatch\n.lib $models/cornerRES.lib res_wcs_mismatch\n.lib $models/cornerCAP.lib cap_wcs_mismatch\n.lib $models/cornerHBT.lib hbt_wcs_mismatch\n.lib $models/cornerDIO.lib dio_ss\n.option seed=2\n.temp -40\n.param vdd=1.08\n"
+    expect_equal [trim::header_mismatch $header 2] $want "seed 2 header"
+    expect_error {trim::header_mismatch "* ss\n.lib $models/cornerMOSlv.lib mos_ss\n" 2} "0 .option seed lines"
+    expect_error {trim::header_mismatch ".option seed=1\n" 2} "no MOS library"
+    expect_error {trim::header_mismatch $header 0} "not a positive integer"
+    set lib [file join $scratch trim_no_mismatch.lib]
+    trim::write_text $lib ".LIB mos_ss\n.ENDL mos_ss\n"
+    expect_error {trim::header_mismatch ".lib $lib mos_ss\n.option seed=1\n" 2} "no section mos_ss_mismatch"
+}
+
+# the sense amplifier's offset from sa_offset sample folders
+proc offset_folder {name corner vdd temp count {figure 1}} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    set offsets [split [string trim [trim::read_text tests/cases/trim_offsets.txt]] \n]
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set run [file join $folder ${corner}_temp_${temp}_vdd_${vdd}_sample_$sample]
+        file mkdir $run
+        trim::write_text $run/run.sp "* run at $corner, $vdd V, $temp C, res wcs, cap wcs, hbt wcs\n.option seed=$sample\n"
+        set log "No. of Data Rows : 412\n"
+        if {$figure} { append log "offset_mv = [lindex $offsets [expr {$sample - 1}]]\n" }
+        trim::write_text $run/run.log $log
+    }
+    return $folder
+}
+check trim_offset_guard {
+    set offsets [trim::read_offsets [offset_folder trim_offsets ss 1.08 125 40] ss 1.08 125]
+    expect_equal [llength $offsets] 40 "samples"
+    lassign [trim::offset_guard $offsets] mean sigma guard
+    expect_equal [format %.4f $mean] 4.5137 "mean"
+    expect_equal [format %.4f $sigma] 9.8137 "sigma, as signoff gives it"
+    expect_equal [format %.3f $guard] 63.396 "abs(mean) + 6 sigma"
+    expect_error {trim::read_offsets [offset_folder trim_offsets ss 1.08 125 40] ss 1.08 -40} "did not run at ss, 1.08 V, -40 C"
+    expect_error {trim::read_offsets [offset_folder trim_offsets ss 1.08 125 3 0] ss 1.08 125} "no single offset_mv"
+    expect_error {trim::read_offsets [file join $scratch trim_no_offsets] ss 1.08 125} "no sa_offset samples"
+}
+
 check trim_wiring_factor {
     expect_equal [trim::wiring_factor wcs] 1.1 "wcs"
     expect_equal [trim::wiring_factor bcs] 0.9 "bcs"
@@ -224,43 +353,182 @@ check trim_sets_code_in_deck {
     expect_error {trim::set_code "* no code\n" 6} "0 trim_use lines"
 }
 
-# trim record and codes from a run folder, in a scratch tree
-proc run_record {summary} {
+# scripts/trim.tcl at one corner, with a stand-in for ngspice that answers from a table of runs
+proc run_trim {table jobs} {
+    global scratch env
+    set bin [file join $scratch trim_bin]
+    file mkdir $bin
+    trim::write_text $bin/ngspice {#!/usr/bin/env tclsh
+set handle [open [lindex $argv end]]; set text [read $handle]; close $handle
+if {[string match "March C-*" $text]} { puts "march_bits_correct = 1280\nmarch_bits_read = 1280"; exit 0 }
+regexp -line {^\.param trim_use = (\d+)$} $text -> code
+regexp -line {^\.param vdd=(\S+)$} $text -> vdd
+regexp -line {^\.temp (\S+)$} $text -> temp
+set seed -
+if {[regexp -line {_mismatch$} $text]} { regexp -line {^\.option seed=(\d+)$} $text -> seed }
+set wiring [expr {[regexp -line {^\.include \S*cells_scaled\.spice$} $text] ? "scaled" : "nominal"}]
+set handle [open $env(TRIM_FAKE_TABLE)]; set table [read $handle]; close $handle
+foreach line [split $table \n] {
+    if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+    set result [lindex $line end]
+    set match 1
+    foreach want [lrange $line 0 4] got [list $code $seed $vdd $temp $wiring] {
+        if {$want ne "*" && $want ne $got && !([string is double -strict $want] && [string is double -strict $got] && $want == $got)} { set match 0 }
+    }
+    if {!$match} continue
+    if {[regexp {^log:(\S+):(\d+)$} $result -> log status]} {
+        set handle [open [file join $env(TRIM_FAKE_CASES) $log]]; puts -nonewline [read $handle]; close $handle
+        exit $status
+    }
+    puts "t_access_ns = 2.3\nsplit_mv = $result\nwl_glitch_mv = 15.2\nt_sae_ns = 1.5"
+    exit 0
+}
+puts "fake ngspice: no run for $code $seed $vdd $temp $wiring"
+exit 3
+}
+    file attributes $bin/ngspice -permissions 0755
+    set out [file join $scratch trim_run_[file rootname [file tail $table]]_$jobs]
+    file delete -force $out
+    file mkdir $out
+    set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    trim::write_text $out/header.spice "* ss\n.lib $models/cornerMOSlv.lib mos_ss\n.lib $models/cornerRES.lib res_wcs\n.lib $models/cornerCAP.lib cap_wcs\n.option seed=1 \n.temp -40\n.param vdd=1.08\n.param process_index=1\n"
+    set settings [list PATH $bin:$env(PATH) TRIM_FAKE_TABLE [file normalize $table] TRIM_FAKE_CASES [file normalize tests/cases] \
+        TRIM_SEED_JOBS $jobs SIGNOFF_NETLIST [file normalize tests/cases/trim_column.spice] SIGNOFF_HEADER $out/header.spice \
+        SIGNOFF_DIR $out SIGNOFF_CORNER ss SIGNOFF_CAP wcs SIGNOFF_PROCESS_INDEX 1]
+    set saved {}
+    foreach {name value} $settings {
+        lappend saved $name [expr {[info exists env($name)] ? [list $env($name)] : ""}]
+        set env($name) $value
+    }
+    set exit_code 0
+    if {[catch {exec tclsh scripts/trim.tcl 2>@1} output options]} {
+        set exit_code [lindex [dict get $options -errorcode] 2]
+    }
+    foreach {name value} $saved {
+        if {$value eq ""} { unset env($name) } else { set env($name) [lindex $value 0] }
+    }
+    set summary [dict create]
+    foreach line [split [trim::read_text $out/summary.txt] \n] {
+        if {[regexp {^(\w+): (.*)$} $line -> name value]} { dict set summary $name $value }
+    }
+    return [list $exit_code $summary [trim::read_steps $out/steps.csv] [trim::read_seeds $out/seeds.csv] $output]
+}
+check trim_script_steps_slower_on_a_low_seed {
+    lassign [run_trim tests/cases/trim_fake_step.txt 1] exit_code summary steps seeds output
+    expect_equal $exit_code 0 "exit status"
+    expect_equal [dict get $summary code] 3 "recorded code"
+    expect_equal [dict get $summary candidate] 4 "candidate"
+    expect_equal [dict get $summary thinnest] "1.08 V, 125 C, scaled wiring" "thinnest end"
+    expect_equal [dict get $summary seed_split_mv] 150.0 "worst seed"
+    expect_equal [llength $steps] 19 "nominal runs"
+    expect_equal [lmap row $seeds { dict get $row seed }] {1 2 3 4 5 6 7 1 2 3 4 5 6 7 8 9 10} "seeds in the order run"
+    expect_equal [dict get [lindex $seeds 6] status] short "seed 7 of code 4"
+    expect_equal [dict get $summary march_bits_correct] 1280 "March C-"
+    if {![string match "*trim ss: seed 7 of code 4 at 1.08 V, 125 C, scaled wiring: split 84.2 mV, short*" $output]} {
+        error "no progress line for seed 7"
+    }
+}
+check trim_script_runs_seeds_at_once {
+    lassign [run_trim tests/cases/trim_fake_step.txt 3] exit_code summary steps seeds
+    expect_equal $exit_code 0 "exit status"
+    expect_equal [dict get $summary code] 3 "recorded code"
+    expect_equal [llength [trim::seeds_of $seeds 3]] 10 "seeds of code 3"
+    set ran [lsort -integer [lmap row [trim::seeds_of $seeds 4] { dict get $row seed }]]
+    if {[lrange $ran 0 6] ne {1 2 3 4 5 6 7}} { error "seeds of code 4 are $ran" }
+}
+check trim_script_stops_on_run_that_cannot_finish {
+    lassign [run_trim tests/cases/trim_fake_stop.txt 1] exit_code summary steps seeds
+    expect_equal $exit_code 1 "exit status"
+    expect_equal [dict get $summary code] -1 "code"
+    if {![string match "seed 4 of code 4 at 1.08 V, 125 C, scaled wiring could not finish: no operating point: *" [dict get $summary stopped]]} {
+        error "stopped is '[dict get $summary stopped]'"
+    }
+    expect_equal [dict get [lindex $steps 1] status] wrong "wrong read of code 6"
+    expect_equal [lmap row $seeds { dict get $row status }] {pass pass pass error} "seeds"
+    expect_equal [dict get [lindex $seeds 3] split_mv] "" "no split kept from the failed run"
+    if {[dict exists $summary march_bits_correct]} { error "March C- ran" }
+}
+
+# trim record and codes from a run folder, in a scratch tree; each corner takes the named
+# steps, seeds and summary cases
+proc run_record {name cases {offsets 40}} {
     global scratch
-    set tree [file join $scratch trim_record_$summary]
+    set tree [file join $scratch trim_record_$name]
     file delete -force $tree
     file mkdir $tree/scripts $tree/records $tree/trim
     foreach script {trim_search.tcl trim_record.tcl write_codes.tcl} { file copy scripts/$script $tree/scripts }
     foreach index {0 1 2 3 4} corner {tt ss ff sf fs} {
+        lassign [dict get $cases $corner] steps seeds summary
         set folder $tree/run/spec/trim/$corner
         file mkdir $folder
-        file copy tests/cases/trim_steps_code4.csv $folder/steps.csv
+        file copy tests/cases/trim_steps_$steps.csv $folder/steps.csv
+        file copy tests/cases/trim_seeds_$seeds.csv $folder/seeds.csv
         set text [trim::read_text tests/cases/trim_summary_$summary.txt]
         regsub -line {^process_index: .*$} $text "process_index: $index" text
+        regsub -line {^corner: .*$} $text "corner: $corner" text
         trim::write_text $folder/summary.txt $text
+        if {$offsets} {
+            file mkdir $tree/run/offset/$corner/spec
+            file rename [offset_folder trim_offsets_$corner $corner 1.08 125 $offsets] $tree/run/offset/$corner/spec/sa_offset
+        }
     }
     set exit_code 0
     set here [pwd]
     cd $tree
-    if {[catch {exec tclsh scripts/trim_record.tcl run "make trim" tt ss ff sf fs 2>@1} message options]} {
+    if {[catch {exec tclsh scripts/trim_record.tcl run "make trim" "signoff sim signoff/clinch.toml sa_offset --samples 40 -j 8" \
+            tt ss ff sf fs 2>@1} message options]} {
         set exit_code [lindex [dict get $options -errorcode] 2]
     }
     cd $here
-    return [list $exit_code $tree]
+    return [list $exit_code $tree $message]
+}
+proc all_corners {steps seeds summary} {
+    set cases {}
+    foreach corner {tt ss ff sf fs} { dict set cases $corner [list $steps $seeds $summary] }
+    return $cases
 }
 check trim_record_writes_codes {
-    lassign [run_record code4] exit_code tree
+    lassign [run_record guard [all_corners guard guard_pass guard]] exit_code tree
     expect_equal $exit_code 0 "exit status"
     foreach index {0 1 2 3 4} { expect_equal [trim_code_for $tree/trim/codes.sp $index] 4 "code $index" }
     set record [trim::read_text $tree/records/trim.md]
-    expect_equal [regexp -all -line {^\| 1.08 V \| 125 C \| 104.7 \| 108.8 \|$} $record] 5 "side by side rows"
-    expect_equal [regexp -all {\| 5: 38.2 mV at 1.08 V, 125 C, scaled wiring, short \|} $record] 5 "faster code's lowest run"
+    expect_equal [regexp -all -line {^\| 1.08 V \| 125 C \| 104.7 \| 118.1 \|$} $record] 5 "side by side rows"
+    expect_equal [regexp -all {\| 91.2 mV \(seed 7\) \| 63.4 mV \| 5: 20.6 mV at 1.08 V, 125 C, scaled wiring, short \|} $record] 5 "worst seed, offset and faster code"
+    expect_equal [regexp -all -line {^\| 7 \| 91.2 \| 2.30 \| correct \|$} $record] 5 "seed rows"
+    expect_equal [regexp -all {the worst is seed 7 with 91.2 mV. The sense amplifier's abs\(mean\) \+ 6 sigma at \w\w, 1.08 V, 125 C is 63.4 mV} $record] 5 "seeds beside the offset"
+    expect_equal [regexp -all -line {^\| scaled \| 4 \| 10 \| 1.08 V \| 125 C \| 95.1 \|} $record] 5 "seed runs among the steps"
+}
+check trim_record_after_a_step_slower {
+    lassign [run_record step [all_corners guard_step low guard_step]] exit_code tree
+    expect_equal $exit_code 0 "exit status"
+    expect_equal [trim_code_for $tree/trim/codes.sp 1] 3 "code"
+    set record [trim::read_text $tree/records/trim.md]
+    expect_equal [regexp -all {\| 4: 84.2 mV at 1.08 V, 125 C, scaled wiring, seed 7, short \|} $record] 5 "faster code's failing seed"
+}
+check trim_record_stopped_corner {
+    set cases [all_corners guard guard_pass guard]
+    dict set cases ss {guard no_op stopped}
+    lassign [run_record stopped $cases] exit_code tree message
+    expect_equal $exit_code 1 "exit status"
+    if {[file exists $tree/trim/codes.csv]} { error "codes.csv written" }
+    set record [trim::read_text $tree/records/trim.md]
+    expect_equal [regexp -all -line {^\| ss \| wcs \| 1.1 \| stopped \|} $record] 1 "codes row"
+    expect_equal [regexp -all {This corner stopped: seed 4 of code 4 at 1.08 V, 125 C, scaled wiring could not finish: no operating point: Error: Transient op failed  timestep too small. The run's deck and log are in runs/scaled_code4_1.08V_125C_seed4/} $record] 1 "which run and why"
+    if {![string match "*trim_record: ss: stopped, seed 4 of code 4*" $message]} { error "no failure printed" }
 }
 check trim_record_refuses_bad_runs {
-    foreach summary {code5 march_short} {
-        lassign [run_record $summary] exit_code tree
-        expect_equal $exit_code 1 "$summary exit status"
-        if {[file exists $tree/trim/codes.csv]} { error "$summary wrote codes.csv" }
+    foreach {name cases offsets want} {
+        code5 {guard guard_pass code5} 40 "summary code 5 differs from the tables' 4"
+        march_short {guard guard_pass march_short} 40 "March C- at code 4 failed"
+        offsets {guard guard_pass guard} 39 "has 39 samples"
+        seeds_cut {guard low guard} 40 "the tables end before a code is recorded"
+    } {
+        set all [all_corners guard guard_pass guard]
+        dict set all tt $cases
+        lassign [run_record $name $all $offsets] exit_code tree message
+        expect_equal $exit_code 1 "$name exit status"
+        if {[file exists $tree/trim/codes.csv]} { error "$name wrote codes.csv" }
+        if {![string match "*$want*" $message]} { error "$name: no failure '$want' in '$message'" }
     }
 }
 
@@ -489,7 +757,7 @@ proc run_model {parameters} {
     }
     return $figures
 }
-set round_parameters {t_clk_acc 0.3 t_wlen 0.4 t_decode 0.1 t_line0 0.5 t_tap 0.04 s_split 2000.0
+set round_parameters {t_clk_acc 0.3 t_wlen 0.4 t_decode 0.1 t_wlen_sae 0.1 t_tap 0.04 s_split 2000.0
     t_on 0.02 v_offset 10.0 t_sense_ref 0.4 tau_sense 0.08 v_sense_ref 50.0 t_out 0.1}
 check model_follows_its_equations {
     set figures [run_model $round_parameters]

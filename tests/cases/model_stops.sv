@@ -12,6 +12,10 @@ module clinch_array_model (
     output logic [15:0] Q
 );
 
+    // times that the bench reads from the model
+    real t_acc = 0.3;
+    real t_sae = 1.0;
+
     assign Q = 16'h0000;
 
     initial #100 $finish;

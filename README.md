@@ -12,9 +12,9 @@ a tapped delay line set by a 3-bit trim code that is chosen per process corner a
 ```
  CLK RST_N EN WE A D                                   TRIM[2:0]
    |   |    |  |  | |                                      |
- +-v---v----v--v--v-v--+ ACC,RD,WR  +-----------+  DL_IN  +v-------------+
+ +-v---v----v--v--v-v--+ ACC,RD,WR  +-----------+  DL_B   +v-------------+
  | seq  (SystemVerilog)|----------->| ctrl      |-------->| delay_line   |--SAE-+
- | input flops, ACC    | AQ[3:0]    | PCH_B,    |<--SAE---| 8 taps + mux |      |
+ | input flops, ACC    | AQ[3:0]    | PCH_B,    |<--SAE---| 8 entries    |      |
  +---------------------+ DQ[15:0]   | WLEN,WDEN |         +--------------+      |
         |AQ      |DQ                +-----------+                               |
  +------v------+ |            PCH_B, WDEN |                                     |
@@ -53,7 +53,7 @@ what was simulated.
 | model_agreement | 15% max | 1.42% (1.454 against 1.434 ns) | tt | model and extracted column, `model_vs_column` | met |
 | model_split (project's own) | 25% max | 14.4% (190.8 against 222.9 mV) | tt | the same run | met |
 | model_split_at_code (project's own) | 90 mV min | 190.8 mV | tt | model, `tclsh benches/model_vs_column.tcl model` (bench model_split) | met |
-| logic_bench: failed checks of the sequencer bench around the model | 0 | 0 (810 reads checked) | none | model and sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
+| logic_bench: failed checks of the sequencer bench around the model | 0 | 0 (2673 reads checked, RST_N swept over 54 reads and 54 writes) | none | model and sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_reset: sequencer output bits unknown after reset | 0 | 0 of 23 | none | sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_setup_slack, with ACC rising after AQ, DQ, RD and WR | 0 ns min | 0.024 ns (order at fast; 0.950 ns worst check at slow) | slow and fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
 | logic_hold_slack | 0 ns min | 0.142 ns | fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
@@ -77,12 +77,14 @@ Records of runs too long for CI, each with its command, are in records/:
 | records/crossings.md | each block's shortest bench at four crossed corners (`make crossings`) | every row met; thinnest: word line 0.782 ns against 0.8 ns at ss, -40 C; its read_path splits were taken before read_path bounded its step and read high |
 | records/supply_breakdown.md | supply_current with each block on its own supply (design review M6) | 275.3 uA in all; ctrl and delay line 38.8 uA against the review's 30 (pending) |
 | records/hold_leak_blocks.md | hold_leak with each block on its own supply (design review R6) | where the standby current flows |
+| records/reset.md | the reset bench at ss and ff, both temperature ends, on the ctrl of before and of now, and its step's convergence | before: word line 0 rises to the supply in a cut write and SAE fires with no word line at ff; now: no word line above 3.8 mV, words_kept 16 at every end |
 
-Other measured figures: at codes 6 and 7 sense enable rises before the word line has moved the
-bit lines, and code 5 leaves 1 to 17 mV at 1.08 V, 125 C (records/trim.md); code 0, the slowest,
-reads at every corner (records/trim_sweep.md, on the deck of before the time grid); the
-unaddressed word lines rise by 21 mV at most on the extracted column; the sense amplifier
-resolves in 0.68 ns at ss with 90 mV.
+Other measured figures: codes 7 and 6 leave -7 to 10 mV and code 5 63 to 82 mV at 1.08 V, 125 C
+at every corner, so the fast end of the trim fails as it should (records/trim.md, make trim of
+2026-12-26); code 0, the slowest, read at every corner with the delay line of before
+(records/trim_sweep.md); the sense amplifier resolves in 0.68 ns at ss with 90 mV. SAE ends the
+word line within 0.191 ns at every corner (periph_timing, doc/periphery.md), and a reset in any
+part of an access leaves every word that the access does not write (records/reset.md).
 
 ## Column layout
 
@@ -175,10 +177,10 @@ a last line of SIGNOFF PASS is signed off.
 In the CI run of commit 3df4e1d (2026-12-25) on a clean clone, both last lines are SIGNOFF PASS. The column
 passes DRC, LVS, extraction, the row column_function at tt, ss and ff and its planted layout
 fault. The macro passes the lock, rebuilt, spec (all 17 rows, with the project's own rows
-model_split and model_split_at_code) and faults checks; its three planted faults (a Schmitt stack
-at half width, RD registered on the falling edge, the WLEN driver drawn narrow) each fail their
-row (the WLEN fault fails model_split_at_code, which the short bench model_split holds, with
-0 mV).
+model_split, model_split_at_code and words_kept) and faults checks; its three planted faults (a
+Schmitt stack at half width, RD registered on the falling edge, the word-line driver drawn
+narrow) each fail their row (the word-line driver fault fails model_split_at_code, which the
+short bench model_split holds).
 
 What is not met or not built yet is listed in signoff/pending, which CI prints.
 
@@ -239,7 +241,7 @@ reached here.
 | retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each, 10 s in all |
 | seq_bench (Icarus) | no corners | 1 s or less |
 | seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 39 s |
-| faults: WLEN driver narrow (model_split again) | tt | 4.0 min |
+| faults: word-line driver narrow (model_split again) | tt | 4.0 min |
 | faults: Schmitt stack, RD on the falling edge | snm, seq_bench | 1 to 2 s each |
 | column_read (signoff/column.toml, extracted column) | tt, ss, ff | 13 s each |
 | column configuration: DRC, LVS, extraction, layout fault | | 1 to 6 s each |

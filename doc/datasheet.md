@@ -37,23 +37,29 @@ hold each phase for the access or the precharge to finish (5 ns each at 100 MHz,
 every bench runs).
 
 In a read, the precharge turns off, the addressed word line rises, and the selected cells pull
-one bit line of each column down. A delay line started with the access fires SAE at the tap
-that TRIM selects, the sense amplifiers resolve the split between BL and BLB, and the output
-latches update Q. SAE then turns the word line off. In a write, the write drivers pull one bit
-line of each column to ground while the word line is high. When CLK falls, the word line falls
-first, then the write enable, then the precharge turns on again.
+one bit line of each column down. A delay line, started as the word-line enable rises, fires
+SAE at the tap that TRIM selects, the sense amplifiers resolve the split between BL and BLB,
+and the output latches update Q. SAE then turns the word line off. In a write, the write
+drivers pull one bit line of each column to ground while the word line is high. When CLK falls,
+the word line falls first, then the write enable, then the precharge turns on again.
 
 With EN low, no word line rises, the precharge stays on and Q holds. Q is unknown from power-up
-until the first read, which sets all 16 latches. RST_N clears the sequencer's flops at once, so
-no access starts while it is asserted; it does not change the stored words or Q.
+until the first read, which sets all 16 latches.
+
+RST_N clears the sequencer's flops at once and turns off the word line and the write enable, so
+no access starts while it is asserted. If RST_N falls while CLK is high, the access of that
+cycle is cut. After a cut read, Q is unknown until the next read. After a cut write, the
+addressed word is unknown until it is written again. Every other word is kept.
 
 TRIM must only change while CLK and EN are low, because a change during a read can cut SAE
 short.
 
 ![one cycle at ss](cycle_ss.png)
 
-The diagram above is read_path's sequence at ss, 1.08 V, -40 C with the extracted column and
-code 3, run again with its waveforms written and the step bounded at 10 ps outside the timed
+The diagram above was drawn on the ctrl and delay line of before the sense timing was taken
+from the word line (design review D2, D7), where the word line stayed on about 1 ns after SAE;
+`make datasheet-plots` draws it again after the next complete trim. It is read_path's sequence
+at ss, 1.08 V, -40 C with the extracted column and code 3, run again with its waveforms written and the step bounded at 10 ps outside the timed
 reads (`make datasheet-plots`, run of 2026-12-25): a write of word 15, then reads of word 15,
 word 0 and word 15.
 The word line of a read falls as soon as SAE has fired, and the one of a write stays high for
@@ -61,7 +67,7 @@ the whole high phase.
 
 ![a read at ss](read_ss.png)
 
-The read of word 0 right after word 15 changes every output. At code 3 the word line rises
+The read of word 0 right after word 15 changes every output. On that circuit, at code 3, the word line rises
 1.41 ns after the clock, SAE 1.56 ns after it, when the bit lines of column 0 are 185 mV apart,
 and Q0 falls 2.23 ns after the clock (the last of the 16 outputs at 2.31 ns).
 
@@ -117,31 +123,37 @@ mismatch seeds at ss the smallest split is 104.8 mV (records/macro_mismatch.md).
 
 ## Sense-timing trim
 
-SAE fires at one of eight taps of the delay line, one lightly loaded inverter pair apart (about
-40 ps at tt). Code 0 is the slowest tap and reads at every corner; each code toward 7 fires SAE
-earlier and takes about 100 mV off the bit-line split at SAE. A part is trimmed once, at test,
-to the code recorded for its process corner, the first code from 7 down whose split is 90 mV or
-more at both supply ends and both temperature ends.
+The delay line starts with the word-line enable and enters its chain of stages at the stage that
+TRIM selects; one stage is about 48 ps at tt, 1.08 V, 125 C and 60 ps at ss. Code 0 is the
+slowest; each code toward 7 fires SAE one stage earlier and takes about 100 mV off the bit-line
+split at SAE. Codes 7 and 6 fire SAE before the word line has moved the bit lines. A part is
+trimmed once, at test, to the code recorded for its process corner: the first code from 7 down
+whose nominal split is 90 mV or more at both supply ends and both temperature ends, and whose
+worst split over 10 mismatch seeds at the corner's thinnest end is 90 mV or more too.
 
-| corner | code | smallest split at the code, nominal wiring | smallest split, wiring scaled to the corner | code 4, lowest run | March C- at the code's thinnest end |
-|---|---|---|---|---|---|
-| tt | 3 | 191.7 mV at 1.08 V, 125 C | the same (factor 1.0) | 85.8 mV | 1280 of 1280 |
-| ss | 3 | 180.3 mV at 1.08 V, 125 C | 165.7 mV (x1.1) | 64.1 mV (x1.1) | 1280 of 1280 |
-| ff | 3 | 193.9 mV at 1.08 V, 125 C | 211.1 mV (x0.9) | 83.6 mV (1.08 V, -40 C) | 1280 of 1280 |
-| sf | 3 | 171.5 mV at 1.08 V, 125 C | the same (factor 1.0) | 74.5 mV | 1280 of 1280 |
-| fs | 3 | 216.0 mV at 1.08 V, 125 C | the same (factor 1.0) | 88.0 mV (1.08 V, -40 C) | 1280 of 1280 |
+| corner | code |
+|---|---|
+| tt | 3 |
+| ss | 3 |
+| ff | 3 |
+| sf | 3 |
+| fs | 3 |
 
 `make trim` (scripts/trim.tcl) finds the codes on the read_path deck with the extracted column.
 It keeps a code only if it passes both with the nominal wiring that every bench simulates and
 with the wire capacitors scaled by 1.1 at the slow-wiring corner (ss) and 0.9 at the fast one
-(ff), and confirms each code with March C- on the whole macro at the code's thinnest supply and
-temperature end. It writes trim/codes.csv, the generated trim/codes.sp that every bench reads,
-and records/trim.md with every step, failures too (`make trim` of 2026-12-25, 77 to 108 min a
-corner on one core each). The read_path deck's step is within 1 mV and 1 ps of a converged one
-(records/read_convergence.md). Code 4, chosen at ff and fs before on a step that read the split
-3 to 11 mV high, fails at both.
+(ff), then runs the 10 seeds at the code's thinnest end and steps one code slower if any seed
+falls below 90 mV or reads wrong, and confirms the code with March C- on the whole macro at
+that end. A run that cannot finish stops its corner. It writes trim/codes.csv, the generated
+trim/codes.sp that every bench reads, and records/trim.md.
 
-![split against TRIM](split_vs_trim.png)
+On the present ctrl and delay line (`make trim` of 2026-12-26, records/trim_guard_run.md) code 4
+passed the nominal search at every corner with 148.6 mV or more, and the seeds stepped tt, sf
+and ss to code 3 (worst seeds 89.4, 89.9 and 88.2 mV at code 4); at tt, ss, ff and fs a run with
+mismatch could not finish, which stops the corner, so the codes were not rewritten. The table holds code
+3 at every corner from the trim of 2026-12-25 on the delay line of before, which is the code
+that the guard chose wherever it finished, and one code slower than the nominal search gives
+at ff and fs.
 
 To trim a part, read its process corner from the wafer's test structures, drive TRIM[2:0] with
 the code of the table, and change it only while CLK and EN are low. A part whose corner is not

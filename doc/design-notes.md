@@ -90,6 +90,44 @@ the NOR2 stack was not symmetric, and tap 0 had no load. The group NMOS is now 0
 two swapped half-width stacks, and tap 0 carries a dummy gate. The worst step is now 113 ps
 against 101 ps.
 
+**Sense timing from the word line: the line's fixed delay was too long.** With DL_IN taken
+from WLEN's output, the old line's select and driver (NAND4, NAND4, NOR2, three inverters, 433
+ps at tt, 1.08 V, 125 C) put SAE at code 7 about 130 ps after the word line, so every code would
+pass and the trim would do nothing. The sense start is now DL_B, a twin of WLEN's own gate (the
+same REP and PCH_B, with RD and RST_N), held low by SAE and ACC, so no latch stage is added, and
+the line enters its chain at the selected stage, so no select stands between the chain and the
+driver (probe decks on the periphery, records of this issue's runs in doc/periphery.md).
+
+**The line's first steps were 76 ps,** against about 45 ps planned: the entry devices' drains
+loaded every stage. Narrower entries (0.4u NMOS, two 1.2u PMOS in series) and a 2.5u chain PMOS
+give 48 ps a step at tt, 1.08 V, 125 C.
+
+**A pre-gate of PCH_B and RD made the sense start late.** PCH_B's slow edge across 16 columns
+reached the pre-gate's output after REP, so DL_B waited for it. REP, PCH_B and RDOK now sit in
+one 3u stack, with REP next to the output.
+
+**The step from code 7 to 6 was 14 ps** in the first trim runs, against 48 ps between the other
+codes. Code 7 entered at the stage that drives the SAE driver, so the entry's slow edge met the
+heaviest load only there. Two stages without an entry now follow stage 7, so every code's entry
+edge meets a stage inverter; they also give the base delay that puts the 90 mV crossing at tt
+between codes 3 and 5. Without any base delay read_path gave 51.6 mV at code 3 (tt, 1.08 V,
+125 C); with stages 8 and 9, make trim of 2026-12-26 read 175.1 mV at code 4 and 75.1 mV at
+code 5 there. The first trim run was stopped and started again.
+
+**The word line stayed on 1.01 ns after SAE** at ss, 1.08 V, -40 C (the review estimated 0.7
+ns): SAE, its inverter, the NAND3 with a 0.4u pull-up into the 3u WLEN driver, a 0.8u WLEN
+pull-down into 16 NAND3 inputs, the decoder's 0.6u NAND3 pull-up and a 1u WL driver NMOS. SAE
+now ends WLEN in one gate (a NOR3 of WENB, SAE and RST with a 12u SAE NMOS), the decoder's WLEN
+PMOS is 3u and its driver NMOS 6u: 0.19 ns at ss, both temperatures (periph_timing). The larger
+WLEN net costs the word line's rise about 0.2 ns at ss and raises supply_current from 273.8 to
+282.1 uA at tt, and hold leakage from 36.2 to 38.1 nA a bit at ff, 1.32 V, 125 C (runs of this
+issue before the trim).
+
+**periph_timing timed no word line at code 7:** SAE now ends the word line before it reaches
+50%, as a fast code should. The bench times the word line and the order at code 0, and SAE alone
+at code 7. The model's periphery deck does the same (its code-7 read comes third, because the
+first read after the operating point timed WLEN to SAE 3.7 ps slow).
+
 ## Periphery layout
 
 **The ABBA rows did not fit the 5.0 um pitch with full dummies.** Four 0.5 um gates and
@@ -329,10 +367,19 @@ devices at 0.16 um instead of 0.30 um, the column deck's slope S fell by 15% (30
 2627 mV/ns), the model's split at code 4 from 106.6 to 91.6 mV, and read_path's split moved
 from 137.0 to 138.6 mV. Those runs were made with the 100 ps bound on the step, which put SAE
 late (Benches and simulation), so read_path's split then held the StrongARM's kickback as SAE
-started to rise. The planted model fault is a slower WLEN driver in ctrl
-(tests/faults/wlen_driver_narrow.patch), which delays the word line against SAE. Drawn at 2 um
-instead of 3 um, it took 53 mV off the model's split at code 3 (164.5 mV, still above 90), so
-the patch draws it at 1 um, where the word line comes after SAE.
+started to rise. The planted model fault was a slower WLEN driver in ctrl, which delayed the
+word line against SAE. Drawn at 2 um instead of 3 um, it took 53 mV off the model's split at
+code 3 (164.5 mV, still above 90), so the patch drew it at 1 um, where the word line came after
+SAE.
+
+**The WLEN fault stopped delaying the word line against SAE** once SAE was timed from the
+word-line enable (design review D2): a slower WLEN moves the word line and, through the model's
+t_wlen, SAE with it, so only WLEN's slope is left. The WLEN gate's PMOS drawn at 4.5 um instead
+of 10 um left the model's split at 174.2 mV (tt, code 3); at 4 um and below, the word line of the
+periphery deck fell outside its fine-step window and the deck stopped with an error, which
+catches nothing by the figure. The planted fault is now a narrow word-line driver PMOS in
+row_decoder (tests/faults/wl_driver_narrow.patch): drawn at 1.5 um instead of 4 um, it gives
+55.8 mV (model_split at tt, runs of 2026-12-26).
 
 ## Trim
 
@@ -349,6 +396,17 @@ only when both wirings reach 90 mV at all four ends, the thinner wiring first; a
 factor of 1.0 the two are one netlist and each end runs once. March C- ran at the corner's own
 supply and temperature, never where the code is thinnest; it now runs at the chosen code's
 thinnest end, in the wiring that is thinnest there.
+
+**A run that could not finish counted as a failing code** (design review D9). The trim marked
+any log line with an error, an abort or a too-small step as an error, and the search stepped past
+every code that did not pass, so a run with no operating point made the code slower; two test
+cases wrote this in. Each run is now judged pass, short, wrong (an output that did not switch) or
+error, and an error stops the corner with its run and cause named; codes.csv is then not written.
+After a failed operating point ngspice still ran the control block, and read_path printed a split
+of 10000 mV with exit status 1: the judge reads the log, not only the figure.
+
+**seq_bench ran the model at TRIM = 4,** a code that the new sense timing leaves with no split:
+4026 failures. The bench now takes tt's code from trim/codes.sp (design review D14).
 
 ## Recipes
 

@@ -48,12 +48,17 @@ routing ends with no violation.
 `scripts/seq_bench.sh model/clinch_array.sv` runs two Icarus simulations, and signoff runs it as
 the seq_bench command bench.
 
-The first (`benches/seq_bench.sv`) drives the macro's model, which holds the sequencer, with TRIM
-= 4, and a second copy of the sequencer on the same pins whose outputs it watches. It writes and
+The first (`benches/seq_bench.sv`) drives the macro's model, which holds the sequencer, with the
+trim code that trim/codes.sp records for tt (the script stops if it cannot read it), and a
+second copy of the sequencer on the same pins whose outputs it watches. It writes and
 reads every word with a pattern and its inverse, reads each word right after writing it, idles
 with EN low while the other pins toggle, asserts RST_N in the middle of a read's high phase and
 holds it over a write that must not happen, and then runs 2000 cycles of a seeded random
-sequence (seed 7). Q is checked against a reference memory at every falling edge. It also checks
+sequence (seed 7). It then sweeps RST_N across the high phase of a read and of a write (50
+points from 0.05 to 4.95 ns, and 1 ps either side of the access's t_acc and t_sae): after a read
+cut before t_sae Q must be unknown, after a later one Q holds the word read; after a write cut
+once ACC has risen the addressed word must read unknown until it is written again; every other
+word is read back unchanged. Q is checked against a reference memory at every falling edge. It also checks
 that ACC rises only in the high phase of an enabled cycle and is low in every low phase, that RD
 and WR are one-hot and match WE while ACC is high, that AQ and DQ hold the sampled pins, and that
 none of RD, WR, AQ and DQ moves while ACC is high. It prints each failure and `failures`.
@@ -64,9 +69,9 @@ seen as X or Z at any of 33 strobes over the next eight cycles.
 
 | figure | result |
 |---|---|
-| failures | 0, over 810 checked reads in 2149 cycles |
+| failures | 0, over 2673 checked reads in 4110 cycles; 54 reads cut (Q unknown after 13, as read after 41) and 54 writes cut (word kept after 5, unknown after 49) |
 | unknown_outputs | 0 of 23 bits |
-| planted fault: RD registered on the falling edge (`tests/faults/rd_fall_edge.patch`) | 3129 failures: 789 cycles with RD and WR not one-hot, 789 with RD moving while ACC is high, and the wrong or unknown Q |
+| planted fault: RD registered on the falling edge (`tests/faults/rd_fall_edge.patch`) | 3807 failures (cycles with RD and WR not one-hot, RD moving while ACC is high, and the wrong or unknown Q) |
 
 ## Running the flow
 
