@@ -397,13 +397,14 @@ trim code 4, in build/verify of the lead's checkout).
        after the 0.2 ns cut, and words_kept is 16 at all four ends. seq_bench: no failure;
        Q unknown after 15 of the cut reads, the word unknown after 49 of the cut writes.
      - records/reset.md, with its commands; ``make seq-bench`` (doc/sequencer.md), runs of
-       2026-12-26; the row words_kept in CI
+       2026-12-26; the row words_kept in the CI run of commit 7216d9f: 16 at ss, 1.08 V, -40 C
+       and ff, 1.32 V, -40 C, highest unaddressed word line 1.7 and 3.4 mV
    * - D7
      - periph_timing: SAE's rise to the selected word line's fall, worst of three reads, at
        the seven corners of doc/periphery.md; supply_current at tt.
      - 1.01 ns at ss, 1.08 V, -40 C before (a probe deck on periph_timing's netlist); now 0.191
        ns there, 0.190 ns at ss, 125 C and 0.080 to 0.151 ns elsewhere. supply_current went from
-       273.8 to 282.1 uA (tt, code 3): the wider pull-ups that end the word line load WLEN more
+       273.8 to 286.3 uA (tt, code 3, CI run of commit 7216d9f): the wider pull-ups that end the word line load WLEN more
        than the shorter bit-line swing saves (pending, review_m6_current).
      - ``signoff sim signoff/clinch.toml periph_timing`` and ``... supply_current --corner tt``,
        runs of 2026-12-26
@@ -416,8 +417,9 @@ trim code 4, in build/verify of the lead's checkout).
        at sf, and seed 2 at 88.2 mV at ss, and stepped those corners to code 3. Seed 1 at ff
        and fs and seed 5 at tt, code 3 (timestep too small on the clock net), and seed 3 at ss
        (no operating point) could not finish, and each stopped its corner, as D9 requires; the
-       codes were not rewritten.
-       The tests pass.
+       codes were not rewritten. sf recorded code 3: worst of 10 seeds 179.9 mV, beside the
+       sense amplifier's abs(mean) + 6 sigma of 54.2 mV there, every read correct, March C-
+       1280 of 1280 at 1.08 V, -40 C. The tests pass.
      - records/trim_guard_run.md (make trim of 2026-12-26); pending, trim_mismatch_guard
    * - R9
      - snm with the state seeds swapped; a copy with one seed for both states.

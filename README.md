@@ -25,12 +25,13 @@ a tapped delay line set by a 3-bit trim code that is chosen per process corner a
                      +--------------------------------------------------------------+
 ```
 
-One word is one row and each bit is one column, so every access opens all 16 columns. The clock's
+RST_N also reaches ctrl, which ends the word-line and write enables at once on reset. One word is
+one row and each bit is one column, so every access opens all 16 columns. The clock's
 high phase is the access and its low phase restores the bit lines.
 
 ## Results
 
-Runs are those of `signoff run signoff/clinch.toml` in the CI run of commit 3df4e1d (2026-12-25) on a clean
+Runs are those of `signoff run signoff/clinch.toml` in the CI run of commit 7216d9f (2026-12-26) on a clean
 clone (.ci/run, the run of the Run times section), unless another command is named.
 macro_checker and read_path simulate the drawn column's extraction (the configuration's column
 cell); the decoder, ctrl, delay line and sequencer are schematics, and the benches whose rows the
@@ -43,16 +44,17 @@ what was simulated.
 |---|---|---|---|---|---|
 | function_typ: checkerboard and inverse, 512 reads | 512 bits | 512 (bits_written 512) | tt | whole macro, extracted column, `macro_checker` | met |
 | checkerboard at every corner | 512 bits | 512 at each of the five corners | tt, ss, ff, sf, fs | whole macro, extracted column, `macro_checker` | met |
-| read_access, clock to last Q, recorded code (3 at ss) | 5.0 ns max | 2.326 ns | ss, 1.08 V, 125 C (2.309 at -40 C) | extracted column, `read_path` | met |
+| read_access, clock to last Q, recorded code (3 at ss) | 5.0 ns max | 2.624 ns | ss, 1.08 V, 125 C (2.587 at -40 C) | extracted column, `read_path` | met |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
-| bitline_split at SAE, recorded codes (3 at every corner) | 90 mV min | 171.5 mV | sf, 1.08 V, 125 C (worst of 20) | extracted column, `read_path` | met |
+| bitline_split at SAE, recorded codes (3 at every corner) | 90 mV min | 242.0 mV | ss, 1.08 V, -40 C (worst of 20) | extracted column, `read_path` | met |
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
-| hold_leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
-| supply_current, alternating R/W | 300 uA max | 273.8 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
-| model_agreement | 15% max | 1.42% (1.454 against 1.434 ns) | tt | model and extracted column, `model_vs_column` | met |
-| model_split (project's own) | 25% max | 14.4% (190.8 against 222.9 mV) | tt | the same run | met |
-| model_split_at_code (project's own) | 90 mV min | 190.8 mV | tt | model, `tclsh benches/model_vs_column.tcl model` (bench model_split) | met |
+| hold_leakage per bit | 40 nA max | 38.4 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
+| supply_current, alternating R/W | 300 uA max | 286.3 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
+| model_agreement | 15% max | 1.57% (1.595 against 1.621 ns) | tt | model and extracted column, `model_vs_column` | met |
+| model_split (project's own) | 25% max | 0.80% (307.4 against 309.8 mV) | tt | the same run | met |
+| model_split_at_code (project's own) | 90 mV min | 307.4 mV | tt | model, `tclsh benches/model_vs_column.tcl model` (bench model_split) | met |
+| words_kept (project's own): words kept after four accesses cut by RST_N | 16 words | 16 | ss, 1.08 V, -40 C and ff, 1.32 V, -40 C | whole macro, extracted column, `reset` | met |
 | logic_bench: failed checks of the sequencer bench around the model | 0 | 0 (2673 reads checked, RST_N swept over 54 reads and 54 writes) | none | model and sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_reset: sequencer output bits unknown after reset | 0 | 0 of 23 | none | sequencer RTL in Icarus, `signoff sim ... seq_bench` | met |
 | logic_setup_slack, with ACC rising after AQ, DQ, RD and WR | 0 ns min | 0.024 ns (order at fast; 0.950 ns worst check at slow) | slow and fast Liberty, 5% derate | routed sequencer, `signoff sim ... seq_flow` | met |
@@ -68,7 +70,8 @@ Records of runs too long for CI, each with its command, are in records/:
 | records/march_tt.txt ... march_fs.txt | March C- (`make march CORNER=c`), whole macro, schematic column with estimated loads, five corners in parallel, one core each | 1280 of 1280 reads correct at tt, ss, ff, sf and fs |
 | records/march_tt_extracted.txt | March C- at tt after the whole macro moved to the extracted column | 1280 of 1280 |
 | records/trim_sweep.md | split_mv against every trim code on the extracted column at tt, ss and ff, before read_path bounded its step over the timed reads | one code moves the split by about 100 mV; these splits read high (63 mV at ss, code 4) and are not used |
-| records/trim.md | `make trim`: the trim search on the read_path deck, a code kept only with both the nominal wiring and the column's wiring scaled to the corner (design review M5, D16), and March C- at each code's thinnest end, five corners in parallel, one core each | code 3 at every corner; smallest split 171.5 mV nominal (sf, 1.08 V, 125 C), 165.7 mV scaled (ss); code 4 fails at every corner (83.6 mV at ff, 88.0 at fs); 1280 of 1280 at every code's thinnest end |
+| records/trim.md | `make trim` of 2026-12-25, on the ctrl and delay line of before, whose codes trim/codes.csv still holds: the trim search on the read_path deck, a code kept only with both the nominal wiring and the column's wiring scaled to the corner (design review M5, D16), and March C- at each code's thinnest end, five corners in parallel, one core each | code 3 at every corner; smallest split 171.5 mV nominal (sf, 1.08 V, 125 C), 165.7 mV scaled (ss); code 4 fails at every corner (83.6 mV at ff, 88.0 at fs); 1280 of 1280 at every code's thinnest end |
+| records/trim_guard_run.md | `make trim` of 2026-12-26 on the sense timing from the word line, with the 10-seed guard (design review D3, D8, D9); written by scripts/trim_record.tcl as records/trim.md and kept under this name, because it left the codes of records/trim.md in place. Three seed decks (sf seeds 5 and 6, tt seed 5, all at code 3) were written while read_path held rshunt 1e10 for a trial | code 4 passes the nominal search everywhere; the guard stepped tt, sf and ss to code 3; sf recorded code 3 (worst seed 179.9 mV against the sense amplifier's 54.2 mV, March C- 1280 of 1280); tt, ss, ff and fs stopped on runs that could not finish (pending) |
 | records/read_convergence.md | read_path at its thinnest ends (ff and fs, 1.08 V, -40 C, codes 4 and 3; ss, 1.08 V, 125 C) at a grid of 20, 10, 5 and 2.5 ps, and the cheaper decks against the converged figures (design review D16) | the 20 ps grid read the split 11 mV high at ff; the deck taken is within 0.7 mV and 0.63 ps of the 2.5 ps grid and of its own half step |
 | records/model_convergence.md | the model's three block decks at their step, half and a quarter, and bounded decks against them, at tt | the 10 ps step was 2.2 ps and 4.4 mV off; the decks taken are within 1 ps and 1 mV, and 30% faster |
 | records/checker_convergence.md | macro_checker's interval from the word line's rise to SAE's in its last read, on a converged step and with candidate step bounds, at ss and fs | 39.6 and 8.7 ps long at tran's bound; no candidate holds 5 ps at about the deck's cost (pending) |
@@ -174,9 +177,9 @@ project needs and does not contain. CI runs `signoff run` whole on each configur
 signoff/: signoff/clinch.toml for the macro and signoff/column.toml for the drawn column. Only
 a last line of SIGNOFF PASS is signed off.
 
-In the CI run of commit 3df4e1d (2026-12-25) on a clean clone, both last lines are SIGNOFF PASS. The column
+In the CI run of commit 7216d9f (2026-12-26) on a clean clone, both last lines are SIGNOFF PASS. The column
 passes DRC, LVS, extraction, the row column_function at tt, ss and ff and its planted layout
-fault. The macro passes the lock, rebuilt, spec (all 17 rows, with the project's own rows
+fault. The macro passes the lock, rebuilt, spec (all 18 rows, with the project's own rows
 model_split, model_split_at_code and words_kept) and faults checks; its three planted faults (a
 Schmitt stack at half width, RD registered on the falling edge, the word-line driver drawn
 narrow) each fail their row (the word-line driver fault fails model_split_at_code, which the
@@ -187,68 +190,67 @@ What is not met or not built yet is listed in signoff/pending, which CI prints.
 ## Run times
 
 Each bench run uses one core (ngspice with one thread). Times are those of the CI run of commit
-3df4e1d (2026-12-25) on a clean clone, on a machine with 8 cores (`nproc` 8), one run's folder
+7216d9f (2026-12-26) on a clean clone, on a machine with 8 cores (`nproc` 8), one run's folder
 from its first to its last write (`tclsh scripts/run_times.tcl build/signoff/clinch/spec
-build/signoff/clinch/faults build/signoff/column`). The machine's yardstick: macro_checker at
-ss, 1.08 V, -40 C, whose deck did not change, took 1000 s in this run against 17.7 min (1062 s)
-in the CI run of commit 656de9a; read_path at ss, 1.08 V, 125 C, on its converged deck, took
-408 s (227 s on the 20 ps grid of 656de9a). The whole `.ci/run` (install, build, 64 tests,
-both `signoff run`s, the pending list) took 38.0 min by the clock (2279 s). Its bench runs add
-up to 237.0 core-minutes, the three faults to 4.1 (the WLEN fault reruns the bench
-model_split), the column's configuration to 0.7: 241.8 core-minutes by the folders.
-A later clean-clone CI run of commit 266fad8 (the trim search's scans merged into one, no bench
-changed) gave the same figures in 35.3 min (2116 s) and 225.4 core-minutes; macro_checker's six
-runs took 15.2 to 16.5 min there, so the same work varies by about 7% from run to run.
+build/signoff/clinch/faults build/signoff/column`). That machine also ran the last corner of
+`make trim` during the run (two read_path seeds, then March C-, one or two ngspice), so every
+time below is high: the machine's yardstick, macro_checker at ss, 1.08 V, -40 C, whose deck did
+not change, took 1284 s against 1000 s in the CI run of commit 3df4e1d on a quiet machine. The
+whole `.ci/run` (install, build, 77 tests, both `signoff run`s, the pending list) took 44.2 min
+by the clock (2652 s). Its bench runs add up to 291.0 core-minutes, the three faults to 3.8 (the
+word-line driver fault reruns the bench model_split), the column's configuration to 0.7: 295.4
+core-minutes by the folders. Scaled by the yardstick's 1.28, about 231 core-minutes on a quiet
+machine, against 241.8 (3df4e1d) and 225.4 (266fad8) before.
 
-The wall time came down from 51.1 min because signoff starts runs in the order of the rows,
-now listed longest run first, so the six macro_checker runs start at once and the faults no
-longer wait on a late one. The core-minutes went up from 222.8: read_path on its converged
-step (design review D16, records/read_convergence.md) takes 105.5 of them against 76.1, and
-the model's split now has a bench of its own (model_split, 3.5 min), which the WLEN fault
-reruns instead of model_vs_column (10.5 min). model_split runs the same three block decks as
-model_vs_column, so they run twice in the spec check: 3.5 core-minutes spent there to take 6.8
-off the faults, which start only after every row. This is past the 100 core-minutes that the
-cost-of-proof work aims at (pending, ci_core_minutes); at 38.0 min on 8 cores, a machine 1.8
-times slower lands the run in about 68 min of CI's 120. Two benches hold 208 of the 242
-core-minutes: macro_checker, six runs of 16.6 to 17.9 min (102.5), and read_path, twenty
-runs of 244 to 427 s (105.5). Each of their time points costs 80 to 100 ms, nearly all of it
-the evaluation of about 3,700 PSP transistors. read_path's step is the one its figures need
-(records/read_convergence.md); macro_checker steps at tran's 100 ps bound, and a finer step
-over its reads, which its SAE timing needs, costs a fifth more or more (pending,
-checker_sae_timing; records/checker_convergence.md). The cuts that were taken earlier are in
-records/ci_cost.md. Later work pays for each bench that it adds, from the whole figure
-reached here.
+The reset bench (words_kept, design review B1) is new in this run: 3.9 and 4.1 min at ss and ff,
+8.0 core-minutes as measured, about 6 on a quiet machine. It was timed at its slowest corner
+before it went in (ff, 1.32 V, -40 C: 295 s on a loaded machine, records/reset.md) and is not
+paid for by a saving yet (pending, ci_core_minutes). The model's periphery deck now times three
+reads, 81 s against 56 s a run. At 44.2 min on a shared machine, and about 36 min quiet, a
+machine 1.8 times slower lands the run in about 65 to 80 min of CI's 120.
+
+The wall time came down from 51.1 min earlier because signoff starts runs in the order of the
+rows, listed longest run first, so the six macro_checker runs start at once and the faults no
+longer wait on a late one. This is past the 100 core-minutes that the cost-of-proof work aims
+at (pending, ci_core_minutes). Two benches hold 251 of the 295 core-minutes: macro_checker, six
+runs of 20.1 to 21.6 min (126.2), and read_path, twenty runs of 275 to 527 s (124.4). Each of
+their time points costs 80 to 100 ms, nearly all of it the evaluation of about 3,700 PSP
+transistors. read_path's step is the one its figures need (records/read_convergence.md);
+macro_checker steps at tran's 100 ps bound, and a finer step over its reads, which its SAE
+timing needs, costs a fifth more or more (pending, checker_sae_timing;
+records/checker_convergence.md). The cuts that were taken earlier are in records/ci_cost.md.
 
 | bench | condition | time a run |
 |---|---|---|
-| macro_checker (extracted column) | tt, 1.2 V, 25 C | 17.2 min |
-| | ss, 1.08 V, -40 C | 16.7 min |
-| | ff, 1.32 V, -40 C | 17.9 min |
-| | sf, 1.08 V, -40 C | 16.6 min |
-| | fs, 1.32 V, 125 C | 17.4 min |
-| | ss, 1.0 V, -40 C (stretch row) | 16.7 min |
-| read_path (extracted column, converged step) | tt at 1.08 and 1.32 V, -40 and 125 C | 274 to 355 s |
-| | ss, the same four ends | 307 to 427 s |
-| | ff, the same four ends | 244 to 311 s |
-| | sf, the same four ends | 264 to 369 s |
-| | fs, the same four ends | 268 to 360 s |
-| hold_leak | ff, 1.32 V, 125 C | 1.1 min |
-| supply_current | tt, 1.2 V, 25 C | 8.5 min |
-| sa_offset | tt, 40 samples | 6 to 7 s each, 4.4 min in all |
-| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 10.5 min |
-| model_split (three block decks and the model in Icarus) | tt | 3.5 min |
-| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each, 12 s in all |
-| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each, 10 s in all |
+| macro_checker (extracted column) | tt, 1.2 V, 25 C | 21.5 min |
+| | ss, 1.08 V, -40 C | 21.4 min |
+| | ff, 1.32 V, -40 C | 21.6 min |
+| | sf, 1.08 V, -40 C | 21.0 min |
+| | fs, 1.32 V, 125 C | 20.1 min |
+| | ss, 1.0 V, -40 C (stretch row) | 20.6 min |
+| read_path (extracted column, converged step) | tt at 1.08 and 1.32 V, -40 and 125 C | 331 to 422 s |
+| | ss, the same four ends | 357 to 527 s |
+| | ff, the same four ends | 275 to 357 s |
+| | sf, the same four ends | 315 to 412 s |
+| | fs, the same four ends | 333 to 437 s |
+| reset (whole macro, four cut accesses) | ss, 1.08 V, -40 C and ff, 1.32 V, -40 C | 3.9 and 4.1 min |
+| hold_leak | ff, 1.32 V, 125 C | 0.8 min |
+| supply_current | tt, 1.2 V, 25 C | 9.3 min |
+| sa_offset | tt, 40 samples | 5.2 min in all |
+| model_vs_column (four decks, read_path with the extracted column, Icarus) | tt | 11.9 min |
+| model_split (three block decks and the model in Icarus) | tt | 3.9 min |
+| snm | five corners at 1.08 V, and 40 samples at tt | 1 s or less each, 16 s in all |
+| retention | 40 samples at tt, 0.8 V hold supply | 1 s or less each, 12 s in all |
 | seq_bench (Icarus) | no corners | 1 s or less |
-| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 39 s |
-| faults: word-line driver narrow (model_split again) | tt | 4.0 min |
-| faults: Schmitt stack, RD on the falling edge | snm, seq_bench | 1 to 2 s each |
-| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 13 s each |
+| seq_flow (OpenROAD flow, synthesis to routing and timing) | no corners | 44 s |
+| faults: word-line driver narrow (model_split again) | tt | 3.8 min |
+| faults: Schmitt stack, RD on the falling edge | snm, seq_bench | 1 s each |
+| column_read (signoff/column.toml, extracted column) | tt, ss, ff | 14 to 15 s each |
 | column configuration: DRC, LVS, extraction, layout fault | | 1 to 6 s each |
-| sum | | 241.8 core-minutes |
+| sum | | 295.4 core-minutes (on the shared machine) |
 
-The spec check took 32.0 min (1921 s) of the wall, about the bench runs' 237 core-minutes over 8
-cores, and the faults 4.0 min after it.
+The spec check took 38.2 min (2290 s) of the wall, about the bench runs' 291 core-minutes over 8
+cores, and the faults 3.9 min after it.
 Design review M2 timed macro_checker on the extracted column before it went in: 14.0 min at ss,
 1.08 V, -40 C on one core while other runs shared the machine, as fast as the schematic column
 (13.4 to 16.8 min in the first cut),

@@ -89,7 +89,7 @@ at 100 MHz with the pins driven through sg13g2_buf_2 from sources with 50 ps edg
 ## Electrical characteristics
 
 Each figure below is the worst over the conditions that its row names, from `signoff run
-signoff/clinch.toml` in the CI run of commit 3df4e1d (2026-12-25) on a clean clone of the project, unless another run
+signoff/clinch.toml` in the CI run of commit 7216d9f (2026-12-26) on a clean clone of the project, unless another run
 is named. "Extracted" is the drawn column's capacitance extraction with the decoder, control,
 delay line and sequencer as schematics; "schematic" holds the schematic column with wire loads
 estimated from the drawn cell; "model" is the real-number model.
@@ -98,16 +98,17 @@ estimated from the drawn cell; "model" is the real-number model.
 |---|---|---|---|---|
 | checkerboard and inverse, 512 reads, at typical | 512 bits | 512 | tt, 1.2 V, 25 C | extracted, macro_checker |
 | checkerboard and inverse at every corner | 512 bits | 512 at each | tt, ss, ff, sf, fs | extracted, macro_checker |
-| read access, clock to the last Q, recorded code | 5.0 ns max | 2.326 ns (2.309 at -40 C) | ss, 1.08 V, 125 C | extracted, read_path |
+| read access, clock to the last Q, recorded code | 5.0 ns max | 2.624 ns (2.587 at -40 C) | ss, 1.08 V, 125 C | extracted, read_path |
 | read static noise margin, nominal | 140 mV min | 204.6 mV | fs, 1.08 V | schematic, snm |
 | read static noise margin, worst of 40 samples | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, snm |
-| bit-line split at SAE, recorded code | 90 mV min | 171.5 mV | sf, 1.08 V, 125 C | extracted, read_path |
+| bit-line split at SAE, recorded code | 90 mV min | 242.0 mV | ss, 1.08 V, -40 C | extracted, read_path |
 | sense amplifier offset sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, sa_offset |
-| hold leakage per bit | 40 nA max | 36.2 nA | ff, 1.32 V, 125 C | schematic, hold_leak |
-| supply current, alternating read and write, 100 MHz | 300 uA max | 273.8 uA | tt, 1.2 V, 25 C | schematic, supply_current |
-| model access time against the extracted column | 15% max | 1.42% (1.454 against 1.434 ns) | tt | model and extracted, model_vs_column |
-| model split against the extracted column (the project's own row) | 25% max | 14.4% (190.8 against 222.9 mV) | tt | model and extracted, model_vs_column |
-| model split at the recorded code (the project's own row) | 90 mV min | 190.8 mV | tt | model, model_split |
+| hold leakage per bit | 40 nA max | 38.4 nA | ff, 1.32 V, 125 C | schematic, hold_leak |
+| supply current, alternating read and write, 100 MHz | 300 uA max | 286.3 uA | tt, 1.2 V, 25 C | schematic, supply_current |
+| model access time against the extracted column | 15% max | 1.57% (1.595 against 1.621 ns) | tt | model and extracted, model_vs_column |
+| model split against the extracted column (the project's own row) | 25% max | 0.80% (307.4 against 309.8 mV) | tt | model and extracted, model_vs_column |
+| model split at the recorded code (the project's own row) | 90 mV min | 307.4 mV | tt | model, model_split |
+| words kept after four accesses cut by RST_N (the project's own row) | 16 words | 16 | ss and ff | extracted, reset |
 | sequencer bench failures | 0 | 0 | | sequencer RTL and model in Icarus, seq_bench |
 | sequencer outputs unknown after reset | 0 | 0 of 23 bits | | sequencer RTL in Icarus, seq_bench |
 | sequencer setup slack, ACC order included | 0 ns min | 0.024 ns | fast Liberty, 5% derate | routed sg13g2_stdcell, seq_flow |
@@ -116,10 +117,13 @@ estimated from the drawn cell; "model" is the real-number model.
 | hold margin on a 0.8 V hold supply, worst of 40 (stretch) | above 0 mV | 329.7 mV | tt | schematic, retention |
 | writes at 1.0 V, slow, cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | extracted, macro_checker |
 
-With code 3 at every corner the smallest split is 171.5 mV, at sf, 1.08 V, 125 C. read_path's
+With code 3 at every corner the smallest split is 242.0 mV, at ss, 1.08 V, -40 C. read_path's
 step over the timed reads holds the split within 1 mV and the times within 1 ps of a converged
-step (records/read_convergence.md). The sense amplifier's 6-sigma offset is 58.9 mV; with 10
-mismatch seeds at ss the smallest split is 104.8 mV (records/macro_mismatch.md).
+step (records/read_convergence.md). The sense amplifier's 6-sigma offset is 58.9 mV. With 10
+mismatch seeds at code 3 the smallest split at sf, 1.08 V, -40 C is 179.9 mV, and at tt, over the
+four seeds that ran there before a fifth stopped the corner, 189.1 mV (make trim of 2026-12-26,
+records/trim_guard_run.md); the ss record of before (104.8 mV,
+records/macro_mismatch.md) was made on the delay line of before.
 
 ## Sense-timing trim
 

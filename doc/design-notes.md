@@ -120,8 +120,8 @@ pull-down into 16 NAND3 inputs, the decoder's 0.6u NAND3 pull-up and a 1u WL dri
 now ends WLEN in one gate (a NOR3 of WENB, SAE and RST with a 12u SAE NMOS), the decoder's WLEN
 PMOS is 3u and its driver NMOS 6u: 0.19 ns at ss, both temperatures (periph_timing). The larger
 WLEN net costs the word line's rise about 0.2 ns at ss and raises supply_current from 273.8 to
-282.1 uA at tt, and hold leakage from 36.2 to 38.1 nA a bit at ff, 1.32 V, 125 C (runs of this
-issue before the trim).
+286.3 uA at tt, and hold leakage from 36.2 to 38.4 nA a bit at ff, 1.32 V, 125 C (CI runs of
+commits 3df4e1d and 7216d9f).
 
 **periph_timing timed no word line at code 7:** SAE now ends the word line before it reaches
 50%, as a fast code should. The bench times the word line and the order at code 0, and SAE alone
