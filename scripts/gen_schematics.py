@@ -141,8 +141,9 @@ class WiredSheet(Sheet):
         self.wire(x - 60, y + 60, x - 20, y + 60)
         self.label(x - 60, y + 60, a, False)
 
-    def pull_up_parallel(self, name, x, y, ins, widths, note):
-        """PMOS side by side from VDD to a node at y + 60; returns the node's right end."""
+    def pull_up_parallel(self, name, x, y, ins, widths, note, top="VDD"):
+        """PMOS side by side from a top net (a label at y - 50, or no label if top is None) to a
+        node at y + 60; returns the node's right end."""
         for i, a in enumerate(ins):
             xi = x + 120 * i
             self.device("pmos", f"MP{name}_{i}", xi, y, a, widths[i], note if i == 0 else "")
@@ -151,7 +152,8 @@ class WiredSheet(Sheet):
             if i:
                 self.wire(xi - 100, y - 50, xi + 20, y - 50)
                 self.wire(xi - 100, y + 60, xi + 20, y + 60)
-        self.label(x + 20, y - 50, "VDD", True)
+        if top is not None:
+            self.label(x + 20, y - 50, top, True)
         return x + 20 + 120 * (len(ins) - 1)
 
     def pull_down_series(self, name, x, y, ins, widths):
@@ -198,7 +200,7 @@ class WiredSheet(Sheet):
         self.wire(right, ny - 60, right + 60, ny - 60)
         self.label(right + 60, ny - 60, out, True)
 
-    def load(self, name, x, y, net, wn, wp, note):
+    def gate_load(self, name, x, y, net, wn, wp, note):
         """Dummy gates on a net, channels tied to their rails."""
         self.device("pmos", f"MP{name}", x, y, net, wp, note)
         self.device("nmos", f"MN{name}", x, y + 120, net, wn)
@@ -235,10 +237,10 @@ def ctrl():
     # replica of one predecoder path, with its loads
     s.text("predecoder replica", 0, 600, 0.25)
     s.inv("R1", 0, 700, "ACC", "R1", "0.2u", "0.4u", "address inverter, scaled")
-    s.load("L1", 300, 700, "R1", "0.3u", "0.2u", "second NAND2 input")
+    s.gate_load("L1", 300, 700, "R1", "0.3u", "0.2u", "second NAND2 input")
     s.nand("R2", 600, 700, ["R1", "VDD"], "R2", "0.3u", "0.2u", "predecode NAND2")
     s.inv("R3", 1100, 700, "R2", "R3", "0.3u", "0.6u", "line driver")
-    s.load("L3", 1400, 700, "R3", "1.2u", "0.48u", "four NAND3 inputs")
+    s.gate_load("L3", 1400, 700, "R3", "1.2u", "0.48u", "four NAND3 inputs")
     s.cap("CR3", 1700, 760, "R3", "1.36f", "40 um of predecode line")
     s.inv("R4", 2000, 700, "R3", "REP", "0.5u", "1u", "drives both enable gates")
 
@@ -254,35 +256,19 @@ def ctrl():
     s.nand("K", 1400, 1300, ["RD", "RST_N"], "RDOKB", "0.3u", "0.3u", "static in an access")
     s.inv("KI", 1800, 1300, "RDOKB", "RDOK", "0.3u", "0.6u")
     x, y = 2200, 1300
-    for i, a in enumerate(["REP", "PCH_B", "RDOK"]):
-        s.device("pmos", f"MPS{i}", x + 120 * i, y, a, "1.5u",
-                 "set in parallel, then hold: DL_B rises only when ACC and SAE are low"
-                 if i == 0 else "")
-        s.wire(x + 120 * i + 20, y - 30, x + 120 * i + 20, y - 50)
-        s.wire(x + 120 * i + 20, y + 30, x + 120 * i + 20, y + 60)
-        if i:
-            s.wire(x + 120 * i - 100, y - 50, x + 120 * i + 20, y - 50)
-            s.wire(x + 120 * i - 100, y + 60, x + 120 * i + 20, y + 60)
-    s.label(x + 20, y - 50, "VDD", True)
-    s.label(x + 260, y + 60, "S_4", True)
-    for i, a in enumerate(["SAE", "ACC"]):
-        s.device("pmos", f"MPH{i}", x + 120 * i, y + 150, a, "3u")
-        s.wire(x + 120 * i + 20, y + 120, x + 120 * i + 20, y + 100)
-        s.wire(x + 120 * i + 20, y + 180, x + 120 * i + 20, y + 210)
-        if i:
-            s.wire(x + 120 * i - 100, y + 100, x + 120 * i + 20, y + 100)
-            s.wire(x + 120 * i - 100, y + 210, x + 120 * i + 20, y + 210)
+    right = s.pull_up_parallel("S", x, y, ["REP", "PCH_B", "RDOK"], ["1.5u"] * 3,
+                               "set in parallel, then hold: DL_B rises only when ACC and SAE are low")
+    s.label(right, y + 60, "S_4", True)
+    right = s.pull_up_parallel("HD", x, y + 150, ["SAE", "ACC"], ["3u"] * 2, "", top=None)
     s.wire(x + 20, y + 60, x + 20, y + 100)
     s.wire(x + 20, y + 210, x + 20, y + 240)
-    s.wire(x + 140, y + 210, x + 200, y + 210)
-    s.label(x + 200, y + 210, "DL_B", True)
+    s.wire(right, y + 210, right + 60, y + 210)
+    s.label(right + 60, y + 210, "DL_B", True)
     s.pull_down_series("S", x, y + 270, ["REP", "PCH_B", "RDOK"], ["3u"] * 3)
     s.text("3u stack: DL_B falls with WENB", x + 60, y + 330)
-    s.device("nmos", "MNH0", x + 300, y + 270, "SAE", "0.5u", "hold: narrow")
-    s.device("nmos", "MNH1", x + 300, y + 350, "ACC", "0.5u")
+    s.pull_down_series("HD", x + 300, y + 270, ["SAE", "ACC"], ["0.5u"] * 2)
+    s.text("hold: narrow", x + 360, y + 260)
     s.wire(x + 320, y + 240, x + 20, y + 240)
-    s.wire(x + 320, y + 300, x + 320, y + 320)
-    s.rail(x + 320, y + 380, "VSS", False)
 
     # write-driver enable: RST ends it in one gate
     s.text("write-driver enable", 0, 2000, 0.25)
