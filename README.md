@@ -200,7 +200,10 @@ whole `.ci/run` (install, build, 77 tests, both `signoff run`s, the pending list
 by the clock (2652 s). Its bench runs add up to 291.0 core-minutes, the three faults to 3.8 (the
 word-line driver fault reruns the bench model_split), the column's configuration to 0.7: 295.4
 core-minutes by the folders. Scaled by the yardstick's 1.28, about 231 core-minutes on a quiet
-machine, against 241.8 (3df4e1d) and 225.4 (266fad8) before.
+machine, against 241.8 (3df4e1d) and 225.4 (266fad8) before. A later clean-clone CI run of commit 2f986a1 (generator
+clean-ups, the same netlists), with no other work on the machine, took 44.6 min (2678 s) and
+290.0 core-minutes, the yardstick 1247 s and the reset bench 4.0 and 4.2 min; this machine was
+as slow alone as with the trim beside it, so the quiet estimate above is not borne out.
 
 The reset bench (words_kept, design review B1) is new in this run: 3.9 and 4.1 min at ss and ff,
 8.0 core-minutes as measured, about 6 on a quiet machine. It was timed at its slowest corner
