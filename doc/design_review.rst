@@ -165,7 +165,7 @@ Milestone 2 and 3 sections
        loads follow the drawn cell.
      - supply_current at tt with each block on its own supply, before and after.
 
-Review of the landed macro (D1 to D16) and of the plan after the milestones (B1 to B5)
+Review of the landed macro (D1 to D17) and of the plan after the milestones (B1 to B5)
 --------------------------------------------------------------------------------------
 
 After both configurations ended in SIGNOFF PASS, three reviewers read the netlists, benches,
@@ -175,8 +175,8 @@ landed figures, by hand arithmetic (B1 to B5). The plan takes them in four steps
 proof first (Step 0: M2, B5), then the sense timing (Step 1: D2, D3, D7 to D14, B1), the
 retention mode in a column that tiles (Step 2: D1, D4 to D6, B2 to B4) and the whole core
 drawn (Step 3: D15). A later review of the read benches' time step (D16) was taken before
-Step 1. Step 0, D16 and the sense timing of Step 1 (D2, D3, D7 to D9, D14, B1) are built, D3's
-record is not yet complete; every other finding here is open, and its test is named where the
+Step 1, one of the documents' conditions (D17) after it. Step 0, D16, D17 and the sense timing
+of Step 1 (D2, D3, D7 to D9, D14, B1) are built, D3's record is not yet complete; every other finding here is open, and its test is named where the
 step that builds it will run it.
 
 .. list-table::
@@ -243,6 +243,11 @@ step that builds it will run it.
        step, at the thinnest ends; the cheapest such deck in CI; the codes decided again with
        both wirings.
      - Built: see D16 under Tests and results.
+   * - D17
+     - The supply current holds only on its bench's pattern, and the split figures omit the
+       WLEN wire; the documents said neither.
+     - README and datasheet name the pattern, a costlier one, and the omitted wire.
+     - None: documents only.
    * - B1
      - A reset in a write pulses word line 0 onto the written bit lines.
      - Buffered RST_N closes WLEN and WDEN in one gate before AQ moves.

@@ -47,10 +47,10 @@ what was simulated.
 | read_access, clock to last Q, recorded code (3 at ss) | 5.0 ns max | 2.624 ns | ss, 1.08 V, 125 C (2.587 at -40 C) | extracted column, `read_path` | met |
 | read_snm, nominal | 140 mV min | 204.6 mV | fs, 1.08 V (worst of five) | schematic, `snm` | met |
 | read_snm_mismatch, worst of 40 | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, `snm --samples 40` | met |
-| bitline_split at SAE, recorded codes (3 at every corner) | 90 mV min | 242.0 mV | ss, 1.08 V, -40 C (worst of 20) | extracted column, `read_path` | met |
+| bitline_split at SAE, recorded codes (3 at every corner) | 90 mV min | 242.0 mV | ss, 1.08 V, -40 C (worst of 20) | extracted column, `read_path`; its netlist leaves out the 6.8 fF WLEN wire, which lowers the split | met |
 | sa_offset_sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, `sa_offset --samples 40` | met |
 | hold_leakage per bit | 40 nA max | 38.4 nA | ff, 1.32 V, 125 C | schematic with estimated loads, `hold_leak` | met |
-| supply_current, alternating R/W | 300 uA max | 286.3 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current` | met |
+| supply_current, alternating R/W: each word written and then read back, words holding FFFF and 0000 in turn, from cells at 0 | 300 uA max | 286.3 uA | tt, 1.2 V, 100 MHz | schematic with estimated loads, `supply_current`; a pattern in which every write inverts the stored word and the address changes in every cycle draws more than 300 uA | met |
 | model_agreement | 15% max | 1.57% (1.595 against 1.621 ns) | tt | model and extracted column, `model_vs_column` | met |
 | model_split (project's own) | 25% max | 0.80% (307.4 against 309.8 mV) | tt | the same run | met |
 | model_split_at_code (project's own) | 90 mV min | 307.4 mV | tt | model, `tclsh benches/model_vs_column.tcl model` (bench model_split) | met |

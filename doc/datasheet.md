@@ -101,10 +101,10 @@ estimated from the drawn cell; "model" is the real-number model.
 | read access, clock to the last Q, recorded code | 5.0 ns max | 2.624 ns (2.587 at -40 C) | ss, 1.08 V, 125 C | extracted, read_path |
 | read static noise margin, nominal | 140 mV min | 204.6 mV | fs, 1.08 V | schematic, snm |
 | read static noise margin, worst of 40 samples | 70 mV min | 228.1 mV | tt, 1.08 V | schematic, snm |
-| bit-line split at SAE, recorded code | 90 mV min | 242.0 mV | ss, 1.08 V, -40 C | extracted, read_path |
+| bit-line split at SAE, recorded code | 90 mV min | 242.0 mV | ss, 1.08 V, -40 C | extracted, read_path, without the WLEN wire |
 | sense amplifier offset sigma, 40 samples | 15 mV max | 9.81 mV | tt | schematic, sa_offset |
 | hold leakage per bit | 40 nA max | 38.4 nA | ff, 1.32 V, 125 C | schematic, hold_leak |
-| supply current, alternating read and write, 100 MHz | 300 uA max | 286.3 uA | tt, 1.2 V, 25 C | schematic, supply_current |
+| supply current, alternating read and write (each word written and then read back, words holding FFFF and 0000 in turn, from cells at 0), 100 MHz | 300 uA max | 286.3 uA | tt, 1.2 V, 25 C | schematic, supply_current |
 | model access time against the extracted column | 15% max | 1.57% (1.595 against 1.621 ns) | tt | model and extracted, model_vs_column |
 | model split against the extracted column (the project's own row) | 25% max | 0.80% (307.4 against 309.8 mV) | tt | model and extracted, model_vs_column |
 | model split at the recorded code (the project's own row) | 90 mV min | 307.4 mV | tt | model, model_split |
@@ -118,12 +118,17 @@ estimated from the drawn cell; "model" is the real-number model.
 | writes at 1.0 V, slow, cold (stretch) | 512 bits | 512 | ss, 1.0 V, -40 C | extracted, macro_checker |
 
 With code 3 at every corner the smallest split is 242.0 mV, at ss, 1.08 V, -40 C. read_path's
-step over the timed reads holds the split within 1 mV and the times within 1 ps of a converged
-step (records/read_convergence.md). The sense amplifier's 6-sigma offset is 58.9 mV. With 10
-mismatch seeds at code 3 the smallest split at sf, 1.08 V, -40 C is 179.9 mV, and at tt, over the
-four seeds that ran there before a fifth stopped the corner, 189.1 mV (make trim of 2026-12-26,
-records/trim_guard_run.md); the ss record of before (104.8 mV,
+netlist leaves out the 6.8 fF WLEN wire (the periphery document, Use), which lowers the split:
+with it the word line rises later, while DL_B, taken beside WLEN's gate, does not move.
+read_path's step over the timed reads holds the split within 1 mV and the times within 1 ps of a
+converged step (records/read_convergence.md). The sense amplifier's 6-sigma offset is 58.9 mV.
+With 10 mismatch seeds at code 3 the smallest split at sf, 1.08 V, -40 C is 179.9 mV, and at tt,
+over the four seeds that ran there before a fifth stopped the corner, 189.1 mV (make trim of
+2026-12-26, records/trim_guard_run.md); the ss record of before (104.8 mV,
 records/macro_mismatch.md) was made on the delay line of before.
+
+The supply-current figure is that of the pattern named in its row. A pattern in which every write
+inverts the stored word and the address changes in every cycle draws more than the 300 uA limit.
 
 ## Sense-timing trim
 
@@ -165,9 +170,10 @@ known can run with code 0, at about 0.1 to 0.3 ns more access time.
 
 ## Supply current by block
 
-At tt, 1.2 V, 25 C and 100 MHz, alternating reads and writes with the data inverted at every
-write, each block on a supply of its own (records/supply_breakdown.md, schematic column with
-wire loads estimated from the drawn cell, trim code 4, run of 2026-12-24):
+At tt, 1.2 V, 25 C and 100 MHz, alternating reads and writes (each word written and then read
+back, words holding FFFF and 0000 in turn, from cells at 0), each block on a supply of its own
+(records/supply_breakdown.md, schematic column with wire loads estimated from the drawn cell,
+trim code 4, run of 2026-12-24):
 
 | block | current (uA) |
 |---|---|
