@@ -204,13 +204,19 @@ machine, against 241.8 (3df4e1d) and 225.4 (266fad8) before. A later clean-clone
 clean-ups, the same netlists), with no other work on the machine, took 44.6 min (2678 s) and
 290.0 core-minutes, the yardstick 1247 s and the reset bench 4.0 and 4.2 min; this machine was
 as slow alone as with the trim beside it, so the quiet estimate above is not borne out.
+The latest clean-clone CI run, of commit a41174c (2026-12-26, documents only, the same decks),
+with no other work on the machine, took 52.2 min (3132 s): spec 2665 s, faults 302 s, 337.3
+core-minutes by the folders; macro_checker 22.4 to 24.1 min a run, read_path 292 to 571 s,
+reset 4.9 and 5.9 min, supply_current 10.4 min, the word-line driver fault 5.0 min. Its
+yardstick took 1400 s, 1.12 times that of 2f986a1; no deck changed, so the difference is the
+machine's speed. The table below stays that of 7216d9f.
 
-The reset bench (words_kept, design review B1) is new in this run: 3.9 and 4.1 min at ss and ff,
+The reset bench (words_kept, design review B1) is new in the run of 7216d9f: 3.9 and 4.1 min at ss and ff,
 8.0 core-minutes as measured, about 6 on a quiet machine. It was timed at its slowest corner
 before it went in (ff, 1.32 V, -40 C: 295 s on a loaded machine, records/reset.md) and is not
 paid for by a saving yet (pending, ci_core_minutes). The model's periphery deck now times three
-reads, 81 s against 56 s a run. At 44.2 min on a shared machine, and about 36 min quiet, a
-machine 1.8 times slower lands the run in about 65 to 80 min of CI's 120.
+reads, 81 s against 56 s a run. At 44.2 to 52.2 min as measured, a
+machine 1.8 times slower lands the run in about 80 to 94 min of CI's 120.
 
 The wall time came down from 51.1 min earlier because signoff starts runs in the order of the
 rows, listed longest run first, so the six macro_checker runs start at once and the faults no
